@@ -1,0 +1,72 @@
+Alfpump divider: ratio, current, step settling and off leakage
+
+.include ../cells/alfpump_divider.spice
+
+.param vout=3.0 step=0.04 rsrc=100 rdiv=10e3
+
+* VOUT RAIL
+* The step starts at 100 ns and reaches the rail through rsrc into the 100 pF
+* rail capacitor, about the 10 ns that one pump transfer takes
+VRAIL rail 0 pwl(0 {vout} 100n {vout} 105n {vout+step})
+RSRC rail vout {rsrc}
+XCRAIL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.4 l=223.4
+VIDIV vout voutd 0
+
+* COMPARATOR SUPPLY
+VDD vdd 0 {vdd}
+
+* DISCONNECT DRIVE
+VDOFF doffs 0 0
+RDOFF doffs divoff {rdiv}
+
+XDUT voutd 0 fb divoff alfpump_divider
+
+* COMPARATOR INPUT
+* One input device in reset, drain precharged to VDD and tail off
+XMIN vdd fb tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTAIL tail 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.save v(voutd) v(fb) i(vidiv) v(xdut.top) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
++ v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xrt1.t2)
+
+.control
+* OPERATING POINT
+* res_xhigh_po can settle at a false point far outside the rails, so the bench
+* prints the largest node voltage inside the divider as well
+op
+let ratio = v(fb)/v(voutd)
+let idiv_ua = i(vidiv)*1e6
+let nodes = vector(11)
+let nodes[0] = v(xdut.top)
+let nodes[1] = v(xdut.t1)
+let nodes[2] = v(xdut.t2)
+let nodes[3] = v(xdut.t3)
+let nodes[4] = v(xdut.t4)
+let nodes[5] = v(xdut.t5)
+let nodes[6] = v(fb)
+let nodes[7] = v(xdut.b1)
+let nodes[8] = v(xdut.b2)
+let nodes[9] = v(xdut.b3)
+let nodes[10] = v(xdut.xrt1.t2)
+let op_peak_v = vecmax(abs(nodes))
+print ratio idiv_ua op_peak_v
+
+* STEP SETTLING
+* FB error 25 ns after the step starts, referred to VOUT by the settled ratio
+tran 0.2n 160n
+meas tran fb_dc find v(fb) at=90n
+meas tran vout_dc find v(voutd) at=90n
+let r0 = fb_dc/vout_dc
+meas tran fb_late find v(fb) at=125n
+meas tran vout_late find v(voutd) at=125n
+let settle_mv = 1000*abs(fb_late/r0 - vout_late)
+print settle_mv
+
+* OFF LEAKAGE
+let vrail = op1.v(voutd)
+alter vdoff dc = $&vrail
+op
+let ioff_na = i(vidiv)*1e9
+print ioff_na
+.endc
+.end

@@ -1,0 +1,42 @@
+Alfpump start-up: supply ramp from zero with PD high, PD released at its end
+
+.include ../cells/alfpump.spice
+
+.param iload=10u fclk=10e6 rclk=200 tedge=1n vref=1.2 rref=10k
+.param tramp=2u
+
+* SUPPLY RAMP
+* PD and the clock follow the supply, as the chip's own logic does
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+VCLKRAW clkraw 0 pulse(0 1 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+BCLK clks 0 v = v(vdd)*v(clkraw)
+RCLK clks clk {rclk}
+VREFS refs 0 pwl(0 0 {tramp} {vref})
+RREF refs vref {rref}
+VPDRAW pdraw 0 pwl(0 1 {tramp} 1 {tramp+tedge} 0)
+BPD pds 0 v = v(vdd)*v(pdraw)
+RPD pds pd {rclk}
+
+XDUT vdd 0 vout clk vref pd alfpump
+
+* LOAD
+* A resistor drawing iload at 3 V, since a current source would pull the rail
+* below ground while the supply is still off
+XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
+RLOAD vout 0 {3/max(iload, 1n)}
+
+* The comparator regenerates in under a nanosecond and the default trtol steps
+* over it, which gave wrong decisions. trtol=1 matched a 0.1 ns step within 1 mV.
+.options trtol=1
+.tran 1n {tramp+27u}
+.save v(vout) v(pd) v(vdd)
+
+.control
+stop when v(vout) > 2.9
+run
+meas tran t_release when v(pd)=0.5 fall=1
+meas tran t_band when v(vout)=2.85 rise=1
+let startup_us = (t_band - t_release)*1e6
+print startup_us
+.endc
+.end
