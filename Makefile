@@ -8,12 +8,12 @@ JOBS ?= $(shell nproc)
 
 # Whole circuit at typical, with its figures
 figures:
-	signoff sim $(CONFIG) regulate --corner tt --at iload=10e-6
-	signoff sim $(CONFIG) regulate --corner tt --at iload=0
+	signoff sim $(CONFIG) regulate --corner tt --samples 0 --at iload=10e-6
+	signoff sim $(CONFIG) regulate --corner tt --samples 0 --at iload=0
 
 # One bench at one corner: make bench-doubler CORNER=ff_hot
 $(addprefix bench-,$(BENCHES)): bench-%:
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # Every configuration, whole
 signoff:

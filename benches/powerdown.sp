@@ -17,10 +17,10 @@ XDUT vdd 0 vout clk vref pd alfpump
 * LOAD
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 
-* The comparator regenerates in under a nanosecond and the default trtol steps
-* over it, which gave wrong decisions. trtol=1 matched a 0.1 ns step within 1 mV.
-.options trtol=1
-.tran 1n 2u
+* The comparator latch regenerates in under a nanosecond. Longer steps let it
+* jump state and gave wrong decisions, so the step is held to 0.4 ns.
+.options reltol=1e-4
+.tran 1n 2u 0 0.4n
 .save i(vdd) v(vout)
 
 .control

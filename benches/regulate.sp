@@ -4,7 +4,7 @@ Alfpump whole circuit: wake-up and regulation into 100 pF
 
 .param iload=10u fclk=10e6 rclk=200 tedge=1n vref=1.2 rref=10k
 .param trelease=1u
-.param tstop={iload > 1u ? 22u : 60u}
+.param tstop={iload > 1u ? 22u : 50u}
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -24,10 +24,10 @@ XCL vcl 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 VIL vout vil 0
 ILOAD vil 0 {iload}
 
-* The comparator regenerates in under a nanosecond and the default trtol steps
-* over it, which gave wrong decisions. trtol=1 matched a 0.1 ns step within 1 mV.
-.options trtol=1
-.tran 1n {tstop}
+* The comparator latch regenerates in under a nanosecond. Longer steps let it
+* jump state and gave wrong decisions, so the step is held to 0.4 ns.
+.options reltol=1e-4
+.tran 1n {tstop} 0 0.4n
 .save v(vout) v(vdd) i(vdd) i(vil) v(pd)
 
 .control

@@ -25,11 +25,11 @@ XDUT vdd 0 vout clk vref pd alfpump
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 RLOAD vout 0 {3/max(iload, 1n)}
 
-* The comparator regenerates in under a nanosecond and the default trtol steps
-* over it, which gave wrong decisions. trtol=1 matched a 0.1 ns step within 1 mV.
-.options trtol=1
-.tran 1n {tramp+27u}
-.save v(vout) v(pd) v(vdd)
+* The comparator latch regenerates in under a nanosecond. Longer steps let it
+* jump state and gave wrong decisions, so the step is held to 0.4 ns.
+.options reltol=1e-4
+.tran 1n {tramp+27u} 0 0.4n
+.save v(vout) v(pd) v(vdd) v(xdut.xpump.ta) v(xdut.xpump.tb)
 
 .control
 stop when v(vout) > 2.9
@@ -37,6 +37,14 @@ run
 meas tran t_release when v(pd)=0.5 fall=1
 meas tran t_band when v(vout)=2.85 rise=1
 let startup_us = (t_band - t_release)*1e6
-print startup_us
+
+* TRANSFER SWITCH JUNCTIONS
+* p+ drains over the n-well on VOUT, through the ramp and the wake-up
+let over_a = v(xdut.xpump.ta) - v(vout)
+let over_b = v(xdut.xpump.tb) - v(vout)
+meas tran bias_a max over_a
+meas tran bias_b max over_b
+let fwd_ramp_mv = 500*(bias_a + bias_b + abs(bias_a - bias_b))
+print startup_us fwd_ramp_mv
 .endc
 .end

@@ -89,4 +89,15 @@ XTCN2 TOGGLECLK HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XTCP1 TCP1 EV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XTCP2 TOGGLECLK HIGH TCP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XTOG TOGGLECLK PHB PDB VSS VSS VDD VDD PH PHB sky130_fd_sc_hd__dfrbp_1
+
+* WIRE ESTIMATES
+CWACLK ACLK VSS 1f
+CWACLKB ACLKB VSS 1f
+CWSA SENSEA VSS 0.5f
+CWSB SENSEB VSS 0.5f
+CWDA DONEA VSS 1f
+CWDB DONEB VSS 1f
+CWHIGH HIGH VSS 0.5f
+CWLOW LOW VSS 0.5f
+CWTCLK TOGGLECLK VSS 1f
 .ends alfpump_phase
