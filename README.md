@@ -15,13 +15,27 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Figures from the schematic (no layout yet), with junction areas and estimated wire loads, 100 pF of cap_mim_m3_1 on VOUT. Each comes from `signoff sim signoff/alfpump.toml BENCH --corner CORNER` on the commit that carries this table; the load is given where it matters.
+Every figure below is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, and 100 pF of cap_mim_m3_1 on VOUT. All come from one CI run, `signoff run signoff/alfpump.toml` on commit c9ec630 in a clean clone, whose verdict was SIGNOFF OPEN (every failing row is on the pending list). The model's agreement, the sequencer and its flow have no figures yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-FIGURES_TABLE
+| Mean output, 10 uA | 2.85 to 3.15 V | 3.012 | 3.004 | 3.018 | regulate |
+| Mean output, no load | 2.85 to 3.15 V | 3.013 | 3.006 | 3.024 | regulate |
+| Lowest output, 0 to 10 uA | at least 2.85 V | 2.996 | 2.994 | 2.993 | regulate |
+| Highest output, 0 to 10 uA | at most 3.15 V | 3.029 | 3.015 | 3.049 | regulate |
+| Lowest output, mean less 3 sigma of 10 mismatch samples, 10 uA | at least 2.85 V | | 2.945 | | regulate |
+| Highest output, mean plus 3 sigma of 10 mismatch samples, 10 uA | at most 3.15 V | | | 3.085 | regulate |
+| Ripple, 10 uA | at most 60 mV | 33.0 | 18.3 | 52.5 | regulate |
+| Wake-up, PD release to output in band, 10 uA | at most 25 us | 1.46 | 2.87 | 0.91 | regulate |
+| Efficiency, 10 uA | at least 50% (65% stretch at tt) | 68.6 | 70.7 | 61.7 | regulate |
+| Quiescent current, no load | at most 4 uA (2 uA stretch) | 2.99 | | | regulate |
+| Power-down current | at most 200 nA at ff_hot | | | 96 | powerdown |
+| Start-up, supply ramp with PD high to output in band, 10 uA | at most 25 us | 1.47 | 2.87 | 0.92 | startup |
+| Transfer switch junction bias in wake-up from VOUT = VDD (project row, open) | at most 400 mV | 936 | 911 | 750 | doubler |
 
 Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C. The bench clock comes through 200 ohm with 1 ns edges and the reference through 10 kohm.
+
+The stretch efficiency of 65% at tt is met (68.6%), and the stretch quiescent current of 2 uA is not (2.99 uA).
 
 Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the transfer switch junctions forward-bias by about 0.9 V in wake-up from VOUT = VDD, the comparator and phase logic spend more charge a decision than their budgets, and the layout, the real-number model, the wake-up sequencer and its flow are not built yet.
 
@@ -58,4 +72,4 @@ On a fresh machine:
 
 One bench at one corner: `make bench-doubler CORNER=ff_hot` (benches: regulate, powerdown, startup, doubler, cmp, phase, divider, pdsw).
 
-The last full CI run took CI_TIME on 8 cores.
+The last full CI run (commit c9ec630) took 818 s on 8 cores.
