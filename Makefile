@@ -4,7 +4,7 @@ BENCHES := regulate powerdown startup doubler cmp phase divider pdsw
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 
-.PHONY: figures test signoff $(addprefix bench-,$(BENCHES))
+.PHONY: figures test unit signoff $(addprefix bench-,$(BENCHES))
 
 # Whole circuit at typical, with its figures
 figures:
@@ -21,4 +21,8 @@ signoff:
 		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-test: signoff
+# Known-answer runs of the measurement files
+unit:
+	python3 tests/run_measures.py
+
+test: unit signoff

@@ -68,7 +68,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 On a fresh machine:
 
     make figures    # the whole circuit at typical, 10 uA and no load, with its figures
-    make test       # every configuration in signoff/, whole (what .ci/run calls)
+    make test       # known-answer runs of the measurements, then every configuration in signoff/, whole (what .ci/run calls)
 
 One bench at one corner: `make bench-doubler CORNER=ff_hot` (benches: regulate, powerdown, startup, doubler, cmp, phase, divider, pdsw).
 
