@@ -15,7 +15,7 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, and 100 pF of cap_mim_m3_1 on VOUT. All come from one CI run, `signoff run signoff/alfpump.toml` on commit c9ec630 in a clean clone, whose verdict was SIGNOFF OPEN (every failing row is on the pending list). The model's agreement, the sequencer and its flow have no figures yet.
+Every figure below is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, and 100 pF of cap_mim_m3_1 on VOUT. All come from one CI run, `signoff run signoff/alfpump.toml` on commit ce706ad in a clean clone, whose verdict was SIGNOFF OPEN (every failing row is on the pending list). The model's agreement, the sequencer and its flow have no figures yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -72,4 +72,4 @@ On a fresh machine:
 
 One bench at one corner: `make bench-doubler CORNER=ff_hot` (benches: regulate, powerdown, startup, doubler, cmp, phase, divider, pdsw).
 
-The last full CI run (commit c9ec630) took 818 s on 8 cores.
+The last full CI run (commit ce706ad, known-answer tests and `signoff run`) took 938 s on 8 cores.
