@@ -1,36 +1,25 @@
 Alfpump phase logic with power-down released across the clock period
 
 .include ../cells/alfpump_phase.spice
+.include ../cells/alfpump_cmp.spice
 .include ../cells/alfpump_clkdrv.spice
 
-.param fclk=10e6 rclk=200 tedge=1n
+.param fclk=10e6 rclk=200 tedge=1n vref=1.2 rref=10e3
 .param tp={1/fclk}
 .csparam tp={1/fclk}
 
 * ONE SITE
-* The block with a comparator stand-in, the comparator clock gates and the clock drivers
-.subckt phase_site VDD VDDB VSS CLK PD PAT EV PH
-XDUT VDD VSS CLK PD OUTP OUTN EV PH alfpump_phase
-
-* COMPARATOR CLOCK INPUT
-* Tail and reset gates of the StrongARM, about 10 fF
-XCKN VSS EV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XCKP VDDB EV VDDB VDDB sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
-
-* COMPARATOR STAND-IN
-* OUTP or OUTN follows EV about 1 ns late, as PAT asks, and both are low while EV is low
-BEVC EVC 0 V=v(EV)
-REVD EVC EVD 1k
-CEVD EVD 0 1p
-BOUTP OUTPS 0 V={vdd}*0.25*(1+tanh(20*(v(EVD)-0.5*{vdd})))*(1+tanh(20*(v(PAT)-0.5*{vdd})))
-BOUTN OUTNS 0 V={vdd}*0.25*(1+tanh(20*(v(EVD)-0.5*{vdd})))*(1-tanh(20*(v(PAT)-0.5*{vdd})))
-ROUTP OUTPS OUTP 500
-ROUTN OUTNS OUTN 500
+* The block with the comparator it clocks and the clock drivers it feeds
+.subckt phase_site VDD VDDB VSS CLK PD INP INN EV PH KICKB
+XDUT VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB alfpump_phase
+XCMP VDDB VSS INP INN EV OUTP OUTN alfpump_cmp
 
 * CLOCK DRIVERS
-XDRV VDDB VSS PH BA BB alfpump_clkdrv
+XDRV VDDB VSS PH PD ARMED KICKB BA BB KA KB alfpump_clkdrv
 XCBA VSS BA sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XCBB VSS BB sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCKA VSS KA sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCKB VSS KB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends phase_site
 
 * SUPPLIES
@@ -44,13 +33,24 @@ VCLK clks 0 pulse(0 {vdd} {0.1*tp} {tedge} {tedge} {tp/2-tedge} {tp})
 RCLK clks clk {rclk}
 
 * DECISIONS
-* PAT high asks for a high decision. It moves between pulses, with lows and runs of both
+* PAT high asks for a high decision. It moves between pulses, with lows and runs of both.
+* The comparator sees FB 50 mV over or under the reference as PAT asks.
 VPAT pat 0 pwl(0 {vdd}
 + {0.85*tp} {vdd} {0.86*tp} 0 {1.85*tp} 0 {1.86*tp} {vdd}
 + {2.35*tp} {vdd} {2.36*tp} 0 {3.35*tp} 0 {3.36*tp} {vdd}
 + {3.85*tp} {vdd} {3.86*tp} 0 {4.35*tp} 0 {4.36*tp} {vdd}
 + {4.85*tp} {vdd} {4.86*tp} 0 {5.85*tp} 0 {5.86*tp} {vdd}
 + )
+VFB fbs 0 pwl(0 {vref+50m}
++ {0.85*tp} {vref+50m} {0.86*tp} {vref-50m} {1.85*tp} {vref-50m} {1.86*tp} {vref+50m}
++ {2.35*tp} {vref+50m} {2.36*tp} {vref-50m} {3.35*tp} {vref-50m} {3.36*tp} {vref+50m}
++ {3.85*tp} {vref+50m} {3.86*tp} {vref-50m} {4.35*tp} {vref-50m} {4.36*tp} {vref+50m}
++ {4.85*tp} {vref+50m} {4.86*tp} {vref-50m} {5.85*tp} {vref-50m} {5.86*tp} {vref+50m}
++ )
+RFB fbs fb {rclk}
+VREFS refs 0 {vref}
+RREF refs ref {rref}
+XCREF ref 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * POWER-DOWN
 * Site 1 leaves power-down just before a rising clock edge, sites 2 to 4 around a falling
@@ -64,20 +64,20 @@ VPD4 pds4 0 pwl(0 {vdd} {1.603*tp} {vdd} {1.603*tp+tedge} 0 {9.2*tp} 0 {9.2*tp+t
 
 * SITES
 RPDn pdsn pdn {rclk}
-XSn vddn vddb 0 clk pdn pat evn phn phase_site
+XSn vddn vddb 0 clk pdn fb ref evn phn kickbn phase_site
 RPD1 pds1 pd1 {rclk}
-XS1 vdd vddb 0 clk pd1 pat ev1 ph1 phase_site
+XS1 vdd vddb 0 clk pd1 fb ref ev1 ph1 kickb1 phase_site
 RPD2 pds2 pd2 {rclk}
-XS2 vdd vddb 0 clk pd2 pat ev2 ph2 phase_site
+XS2 vdd vddb 0 clk pd2 fb ref ev2 ph2 kickb2 phase_site
 RPD3 pds3 pd3 {rclk}
-XS3 vdd vddb 0 clk pd3 pat ev3 ph3 phase_site
+XS3 vdd vddb 0 clk pd3 fb ref ev3 ph3 kickb3 phase_site
 RPD4 pds4 pd4 {rclk}
-XS4 vdd vddb 0 clk pd4 pat ev4 ph4 phase_site
+XS4 vdd vddb 0 clk pd4 fb ref ev4 ph4 kickb4 phase_site
 
 * The kit's flops switch within one default time step, so the truncation error is held tighter
 .option klu trtol=0.5
 .tran 2n {11.6*tp}
-.save v(vdd) v(clk) v(pat) i(vddn) v(xsn.xdut.high)
+.save v(vdd) v(clk) v(pat) i(vddn) v(xsn.xdut.high) v(kickbn)
 + v(evn) v(phn) v(pdn) v(ev1) v(ph1) v(pd1)
 + v(ev2) v(ph2) v(pd2) v(ev3) v(ph3) v(pd3)
 + v(ev4) v(ph4) v(pd4)
@@ -113,6 +113,18 @@ meas tran high_after find v(xsn.xdut.high) at=$&tp*11.5
 let dec_before_pd = high_before gt vh
 let dec_after_pd = high_after gt vh
 print dec_before_pd dec_after_pd
+
+* WAKE-UP KICK
+* KICKB low from PD release to the first high decision, high after it, low again in power-down
+meas tran t_first_high when v(xsn.xdut.high)=$&vh rise=1 td=$&tp*1.35
+let t_before = t_first_high - 2n
+let t_after = t_first_high + 10n
+meas tran kick_before find v(kickbn) at=$&t_before
+meas tran kick_after find v(kickbn) at=$&t_after
+meas tran kick_late find v(kickbn) at=$&tp*9.15
+meas tran kick_pd find v(kickbn) at=$&tp*10.5
+let kick_errors = (kick_before gt vh) + (kick_after lt vh) + (kick_late lt vh) + (kick_pd gt vh)
+print kick_errors
 
 * EVERY SITE
 * Pulse widths and runts that never reach 90% while PD is low, clock edges from release to

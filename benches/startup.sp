@@ -29,22 +29,18 @@ RLOAD vout 0 {3/max(iload, 1n)}
 * jump state and gave wrong decisions, so the step is held to 0.4 ns.
 .options reltol=1e-4
 .tran 1n {tramp+27u} 0 0.4n
-.save v(vout) v(pd) v(vdd) v(xdut.xpump.ta) v(xdut.xpump.tb)
+.save v(vout) v(pd) v(vdd) v(xdut.xpump.ta) v(xdut.xpump.tb) v(xdut.xpump.nwa) v(xdut.xpump.nwb) v(xdut.kickb)
 
 .control
-stop when v(vout) > 2.9
+* Runs on for 300 ns after the first high decision stops the kick, so that the
+* wells are watched while the kick nodes come down
+stop when v(xdut.kickb) > 0.9
 run
-meas tran t_release when v(pd)=0.5 fall=1
-meas tran t_band when v(vout)=2.85 rise=1
-let startup_us = (t_band - t_release)*1e6
-
-* TRANSFER SWITCH JUNCTIONS
-* p+ drains over the n-well on VOUT, through the ramp and the wake-up
-let over_a = v(xdut.xpump.ta) - v(vout)
-let over_b = v(xdut.xpump.tb) - v(vout)
-meas tran bias_a max over_a
-meas tran bias_b max over_b
-let fwd_ramp_mv = 500*(bias_a + bias_b + abs(bias_a - bias_b))
-print startup_us fwd_ramp_mv
+let t_kick_off = time[length(time) - 1]
+let t_end = t_kick_off + 300n
+delete all
+stop when time > $&t_end
+resume
+.include startup.inc
 .endc
 .end

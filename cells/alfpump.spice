@@ -8,12 +8,12 @@
 .subckt alfpump VDD VSS VOUT CLK VREF PD
 
 * CONTROL
-XPHASE VDD VSS CLK PD OUTP OUTN EV PH alfpump_phase
+XPHASE VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB alfpump_phase
 XCMP VDD VSS FB VREF EV OUTP OUTN alfpump_cmp
 
 * POWER STAGE
-XDRV VDD VSS PH BA BB alfpump_clkdrv
-XPUMP VDD VSS VOUT BA BB alfpump_doubler
+XDRV VDD VSS PH PD ARMED KICKB BA BB KA KB alfpump_clkdrv
+XPUMP VDD VSS VOUT BA BB KA KB alfpump_doubler
 
 * FEEDBACK
 XDIV VOUT VSS FB DIVOFF alfpump_divider

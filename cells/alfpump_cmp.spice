@@ -27,14 +27,4 @@ XMBPP OUTP latchp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMBNN OUTN latchn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMBPN OUTN latchn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* WIRE ESTIMATES
-* These also keep the latch from jumping state inside one long time step,
-* which it did at ff_hot with no capacitance on its nodes.
-CWLP latchp VSS 1f
-CWLN latchn VSS 1f
-CWDP drainp VSS 0.5f
-CWDN drainn VSS 0.5f
-CWT tail VSS 0.5f
-CWOP OUTP VSS 1f
-CWON OUTN VSS 1f
 .ends alfpump_cmp

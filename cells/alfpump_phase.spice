@@ -1,4 +1,4 @@
-.subckt alfpump_phase VDD VSS CLK PD OUTP OUTN EV PH
+.subckt alfpump_phase VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB
 
 * POWER-DOWN AND CLOCK GATE
 XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ static input, minimum
@@ -90,6 +90,18 @@ XTCP1 TCP1 EV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XTCP2 TOGGLECLK HIGH TCP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XTOG TOGGLECLK PHB PDB VSS VSS VDD VDD PH PHB sky130_fd_sc_hd__dfrbp_1
 
+* WAKE-UP KICK
+* KICK = nor(HIGH, KICKB) and KICKB = nor(PD, KICK): set by power-down, cleared by the
+* first high decision, so the drivers kick the transfer-switch wells in wake-up only
+XKHN1 KICK HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKHN2 KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKHP1 KHP1 HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKHP2 KICK KICKB KHP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKBN1 KICKB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKBN2 KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKBP1 KBP1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XKBP2 KICKB KICK KBP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+
 * WIRE ESTIMATES
 CWACLK ACLK VSS 1f
 CWACLKB ACLKB VSS 1f
@@ -100,4 +112,15 @@ CWDB DONEB VSS 1f
 CWHIGH HIGH VSS 0.5f
 CWLOW LOW VSS 0.5f
 CWTCLK TOGGLECLK VSS 1f
+CWKICK KICK VSS 0.5f
+CWKICKB KICKB VSS 5f ; runs to the drivers
+
+* FLOP OUTPUTS
+* The kit's flop netlists carry no junction areas, so their output drains and wires
+* are estimated here
+CWARM1 ARM1 VSS 2f
+CWARMED ARMED VSS 5f ; runs to the drivers
+CWARMEDB ARMEDB VSS 2f
+CWPHQ PH VSS 2f
+CWPHB PHB VSS 2f
 .ends alfpump_phase

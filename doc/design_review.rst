@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it
 and worked only from the requirements and the plan. A second reading of the plan
-added three cases (S1 to S3). Each row below gives the failing case, its
-severity, the fix or the reason there is none yet, and the bench or run that
-covers it. Rows, figures and corners are those of ``signoff/alfpump.toml``.
+added three cases (S1 to S3). After the first circuit landed, the changed plan
+(switched transfer-switch wells and the sequencer's interface) was read again
+(V1 to V3), and the switched-well circuit chosen for it, with its wake-up kick,
+was read by one more reviewer given only the requirements and the changed plan
+(W1 to W5). Each row below gives the failing case, its severity, the fix or the
+reason there is none yet, and the bench or run that covers it. Rows, figures and
+corners are those of ``signoff/alfpump.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +24,12 @@ covers it. Rows, figures and corners are those of ``signoff/alfpump.toml``.
      - Switch junctions forward-bias at every toggle, about 0.96 V at ff_hot
        with 1 ns plate edges, and silicon loses that charge to the substrate.
      - serious
-     - Plate edges of about 5 ns (5.0 ns at tt, 6.2 ns at ff_hot in the
-       doubler bench) with both plates moving together, NMOS p-wells and deep
-       n-well on VDD. In regulation the peak is under 0.3 V. In wake-up from
-       VOUT = VDD it is not fixed (see S2).
+     - Plate edges of about 5 ns with both plates moving together, NMOS
+       p-wells and deep n-well on VDD. In regulation the peak is under 0.3 V.
+       Wake-up is covered by the switched wells (S2, V3).
      - ``doubler_junction`` (regulation, every corner),
        ``doubler_junction_wake`` and ``doubler_junction_ramp`` (wake-up and
-       supply ramp, open)
+       supply ramp, every corner)
    * - R2
      - Quiescent current did not close: a large input pair and a standard-cell
        EV path cost more than 4 uA.
@@ -75,7 +78,9 @@ covers it. Rows, figures and corners are those of ``signoff/alfpump.toml``.
      - The locked table is of kind models, with no DRC, LVS or extraction.
      - serious
      - Each drawn block gets a configuration of kind analog.
-     - Not built yet: the layout items stand in ``signoff/pending``
+     - ``signoff/alfpump_doubler.toml``, ``signoff/alfpump_clkdrv.toml``,
+       ``signoff/alfpump_cmp.toml`` (DRC, LVS, extraction and one row each),
+       and the layout keys in ``signoff/alfpump.toml``
    * - R10
      - Kickback was underestimated and unequal on FB and VREF.
      - minor
@@ -108,9 +113,11 @@ covers it. Rows, figures and corners are those of ``signoff/alfpump.toml``.
        by about 0.9 V, and silicon would lose that charge to the substrate
        through the vertical PNP.
      - serious
-     - Not fixed. A bulk-switched n-well or a stronger gate drive in wake-up is
-       a change of architecture and needs its own review.
-     - ``doubler_junction_wake``, ``doubler_junction_ramp`` (open)
+     - Each transfer switch in a well of its own, tied to VOUT by a switch
+       gated by its own bottom plate and lifted by a 0.3 pF kick in wake-up
+       (``doc/notes/doubler-switched-wells.md``, after three recorded
+       attempts in ``doc/attempts/``).
+     - ``doubler_junction_wake``, ``doubler_junction_ramp``
    * - S3
      - Slow plate edges let the outgoing cross-coupled switches return charge.
      - serious
@@ -121,3 +128,67 @@ covers it. Rows, figures and corners are those of ``signoff/alfpump.toml``.
        and the transfer reaches 82 to 96% of its ideal value. The auxiliary
        gate-drive pair was not needed.
      - ``doubler_overhead``, ``doubler_strength``
+   * - V1
+     - The sequencer clocked from the CLK pin switches in power-down, about
+       1.45 uA at ff_hot, and d_cosim draws no supply current, so no bench
+       would show it.
+     - fatal
+     - Sequencer clocked after the first gate, its clock stopped after READY,
+       its netlist at transistor level in ``regulate`` and ``powerdown``.
+     - Not built yet: the sequencer stands in ``signoff/pending``
+   * - V2
+     - Sampling HIGH on rising edges only can lock out READY when the
+       decisions alternate and every high falls on the other edge.
+     - serious
+     - A sticky flag set by the first high decision, or both edges sampled.
+     - Not built yet: the sequencer bench and the model's load sweep stand in
+       ``signoff/pending``
+   * - V3
+     - A well-to-plate switch gated by the other top plate turns on only a
+       threshold over VOUT, so the junction still reaches 0.6 to 0.7 V on the
+       first toggles.
+     - minor
+     - The well needs a push that does not wait for a threshold: the kick
+       capacitor from a node that rises with the bottom plate.
+     - ``doubler_junction_wake`` (wells 0.3 V low at release, first toggle
+       included), ``doubler_junction_ramp``
+   * - W1
+     - The first kick of 0.15 pF raced the plate: the bottom plate jumps in
+       its first nanosecond while the top plate is free, and with more well
+       capacitance than the schematic had the bias rose to 0.42 to 0.56 V.
+     - serious
+     - Kick capacitor 0.3 pF with 8 um kick PMOS, both plates held low until
+       the arming chain lets the first edge through. With 50 or 100 fF added
+       on each well the wake-up bias stays at 253 to 265 mV on the schematic.
+     - ``doubler_junction_wake`` on the extracted doubler; ``kick_lead_ns`` in
+       the ``clkdrv`` bench
+   * - W2
+     - KICK cleared by the first high decision while a bottom plate is high
+       let the kick node fall through its KICKB pull-down with no plate edge,
+       and at 1.98 V and -40 C VOUT forward-biased the well by up to 0.7 V.
+     - serious
+     - The kick node has no pull-down on KICKB, so it waits for its own plate
+       to fall, and the well switch is then fully on.
+     - ``doubler_junction_ramp``: the ``startup`` bench runs 300 ns past the
+       clearing at every corner, and at tt, 1.98 V, -40 C as a crossing
+   * - W3
+     - The kick gates' 5 um PMOS, held off with VDD across them in power-down,
+       would leak 137 nA at ff_hot with core devices.
+     - fatal
+     - In power-down the kick node is pulled to VDD and the kick NMOS is off,
+       so no kick device has VDD across it.
+     - ``ipd`` at ff_hot
+   * - W4
+     - The kick node's fall was stated as 25 ns, and took 54 ns in the
+       reviewer's bench.
+     - minor
+     - The slow NMOS is now 0.42/3 um, and the note states the fall that the
+       doubler bench measures.
+     - ``doubler_junction_wake``
+   * - W5
+     - Once KICK is cleared, a VOUT pulled below about 2.4 V would be pumped
+       back without a kick.
+     - minor
+     - No fix: this needs a load far beyond the 10 uA of the specification.
+       The note and the README state it.
+     - None; outside the specified load
