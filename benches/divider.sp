@@ -36,19 +36,19 @@ XMTAIL tail 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 op
 let ratio = v(fb)/v(voutd)
 let idiv_ua = i(vidiv)*1e6
-let nodes = vector(11)
-let nodes[0] = v(xdut.top)
-let nodes[1] = v(xdut.t1)
-let nodes[2] = v(xdut.t2)
-let nodes[3] = v(xdut.t3)
-let nodes[4] = v(xdut.t4)
-let nodes[5] = v(xdut.t5)
-let nodes[6] = v(fb)
-let nodes[7] = v(xdut.b1)
-let nodes[8] = v(xdut.b2)
-let nodes[9] = v(xdut.b3)
-let nodes[10] = v(xdut.xrt1.t2)
-let op_peak_v = vecmax(abs(nodes))
+* A running pick through fresh names, so a missing node leaves the figure undefined
+let peak_0 = abs(v(xdut.top))
+let peak_1 = 0.5*(peak_0 + abs(v(xdut.t1)) + abs(peak_0 - abs(v(xdut.t1))))
+let peak_2 = 0.5*(peak_1 + abs(v(xdut.t2)) + abs(peak_1 - abs(v(xdut.t2))))
+let peak_3 = 0.5*(peak_2 + abs(v(xdut.t3)) + abs(peak_2 - abs(v(xdut.t3))))
+let peak_4 = 0.5*(peak_3 + abs(v(xdut.t4)) + abs(peak_3 - abs(v(xdut.t4))))
+let peak_5 = 0.5*(peak_4 + abs(v(xdut.t5)) + abs(peak_4 - abs(v(xdut.t5))))
+let peak_6 = 0.5*(peak_5 + abs(v(fb)) + abs(peak_5 - abs(v(fb))))
+let peak_7 = 0.5*(peak_6 + abs(v(xdut.b1)) + abs(peak_6 - abs(v(xdut.b1))))
+let peak_8 = 0.5*(peak_7 + abs(v(xdut.b2)) + abs(peak_7 - abs(v(xdut.b2))))
+let peak_9 = 0.5*(peak_8 + abs(v(xdut.b3)) + abs(peak_8 - abs(v(xdut.b3))))
+let peak_10 = 0.5*(peak_9 + abs(v(xdut.xrt1.t2)) + abs(peak_9 - abs(v(xdut.xrt1.t2))))
+let op_peak_v = peak_10
 print ratio idiv_ua op_peak_v
 
 * STEP SETTLING

@@ -3,7 +3,7 @@ Alfpump power-down switch and divider: start-up, power-down, supply loss
 .include ../cells/alfpump_divider.spice
 .include ../cells/alfpump_pdsw.spice
 
-.param vpump=3.0 ileak=1u rpd=2e3 rpump=1e3 tedge=1n
+.param vpump=3.0 ipump=100u ileak=1u rpd=2e3 tedge=1n
 
 * SUPPLY
 * Ramp from zero over 2 us, hold, collapse from 38 us to 40 us with PD low
@@ -18,13 +18,15 @@ VPD pds 0 pwl(0 0 2u {vdd} 29u {vdd} '29u+tedge' 0 33.2u 0 '33.2u+tedge' {vdd}
 RPD pds pd {rpd}
 
 * VOUT RAIL
-* The pump stands in as a 3.0 V source through rpump, from 29.5 us to 33 us and
-* from 34.5 us to 37 us. The leak loads the rail in power-down from 22 us to 28 us.
+* The pump stands in as a current source, as a charge pump is seen from its rail. It
+* lifts the rail from VDD to vpump from 29.5 us and from 34.5 us, then feeds the
+* divider's nominal current until 33 us and 37 us. The leak loads the rail in
+* power-down from 22 us to 28 us.
+.param tcharge={100p*(vpump-vdd)/ipump} ihold={vpump/12e6}
 XCRAIL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.4 l=223.4
-VPUMP pump 0 {vpump}
-SPUMP pump vout pumpon 0 pumpswitch
-VPUMPON pumpon 0 pwl(0 0 29.5u 0 29.501u 1 33u 1 33.001u 0 34.5u 0 34.501u 1 37u 1 37.001u 0)
-.model pumpswitch sw vt=0.5 vh=0.1 ron={rpump} roff=1e13
+IPUMP 0 vout pwl(0 0 29.5u 0 29.51u {ipump} {29.5u+tcharge} {ipump} {29.51u+tcharge} {ihold}
++ 33u {ihold} 33.01u 0 34.5u 0 34.51u {ipump} {34.5u+tcharge} {ipump} {34.51u+tcharge} {ihold}
++ 37u {ihold} 37.01u 0)
 ILEAK vout 0 pwl(0 0 22u 0 22.01u {ileak} 28u {ileak} 28.01u 0)
 VIVO vout voutsw 0
 

@@ -22,12 +22,96 @@ KNOWN = {
         "efficiency_pct": (66.667, 0.005, True),
         "iq_ua": (25.0, 0.005, True),
     },
+    "doubler_known": {
+        "top_a": (3.03, 1e-4, False),
+        "top_b": (3.01, 1e-4, False),
+        "settle_mv": (30.0, 0.01, False),
+        "bias_pa": (0.31, 1e-4, False),
+        "bias_pb": (0.12, 1e-4, False),
+        "bias_ra": (0.13, 1e-4, False),
+        "bias_rb": (0.14, 1e-4, False),
+        "bias_na": (0.15, 1e-4, False),
+        "bias_nb": (0.16, 1e-4, False),
+        "fwd_peak_mv": (310.0, 0.01, False),
+        "t_wake": (300.5e-9, 1e-12, False),
+        "wbias_pa": (0.23, 1e-4, False),
+        "wbias_pb": (0.18, 1e-4, False),
+        "wbias_ra": (0.19, 1e-4, False),
+        "wbias_rb": (0.20, 1e-4, False),
+        "fwd_wake_mv": (230.0, 0.01, False),
+        "vout_wake_end": (2.5, 1e-4, False),
+    },
+    "doubler_worst_last": {
+        "top_a": (3.01, 1e-4, False),
+        "top_b": (3.03, 1e-4, False),
+        "settle_mv": (30.0, 0.01, False),
+        "bias_pa": (0.11, 1e-4, False),
+        "bias_nb": (0.36, 1e-4, False),
+        "fwd_peak_mv": (360.0, 0.01, False),
+        "wbias_pa": (0.17, 1e-4, False),
+        "wbias_rb": (0.24, 1e-4, False),
+        "fwd_wake_mv": (240.0, 0.01, False),
+    },
+    "startup_known": {
+        "startup_us": (1.7495, 1e-4, False),
+        "bias_pa": (0.27, 1e-4, False),
+        "bias_pb": (0.11, 1e-4, False),
+        "bias_ra": (0.12, 1e-4, False),
+        "bias_rb": (0.13, 1e-4, False),
+        "fwd_ramp_mv": (270.0, 0.01, False),
+    },
+    "startup_worst_last": {
+        "bias_pa": (0.11, 1e-4, False),
+        "bias_rb": (0.29, 1e-4, False),
+        "fwd_ramp_mv": (290.0, 0.01, False),
+    },
+    "cmp_known": {
+        "q_decision_fc": (500.0, 0.001, True),
+        "q_ev_fc": (3000.0, 0.001, True),
+        "toutp": (213.5e-9, 1e-12, False),
+        "toutn": (511.5e-9, 1e-12, False),
+        "delay_ns": (3.0, 0.001, False),
+        "highpos": (3.5e-3, 1e-6, False),
+        "lowpos": (-0.1e-3, 1e-6, False),
+        "highneg": (0.2e-3, 1e-6, False),
+        "lowneg": (-2.3e-3, 1e-6, False),
+        "kick_mv": (2.5, 0.001, False),
+        "offset_mv": (1.25, 0.001, False),
+        "wrong_decisions": (0.0, 0.0, False),
+    },
+    "cmp_worst_last": {
+        "toutp": (211.5e-9, 1e-12, False),
+        "toutn": (513.5e-9, 1e-12, False),
+        "delay_ns": (3.0, 0.001, False),
+        "lowneg": (-3.7e-3, 1e-6, False),
+        "kick_mv": (2.7, 0.001, False),
+    },
+    "clkdrv_known": {
+        "rise_time": (4.0e-9, 1e-12, False),
+        "fall_time": (2.0e-9, 1e-12, False),
+        "edge_ns": (4.0, 0.001, False),
+        "rise_lead_ns": (0.2, 0.001, False),
+    },
+    "clkdrv_worst_last": {
+        "rise_time": (2.0e-9, 1e-12, False),
+        "fall_time": (4.0e-9, 1e-12, False),
+        "edge_ns": (4.0, 0.001, False),
+        "rise_lead_ns": (0.2, 0.001, False),
+    },
 }
 
 # CASES THAT MUST FAIL
-# name: the measure that must report no result
+# name: (the measure that must report no result, the figure that must not be printed)
 BROKEN = {
-    "regulation_no_band": "t_band",
+    "regulation_no_band": ("t_band", "wakeup_us"),
+    "doubler_no_toggle": ("t_rise", "settle_mv"),
+    "doubler_no_well": ("bias_pa", "fwd_peak_mv"),
+    "doubler_no_wake": ("t_wake", "fwd_wake_mv"),
+    "startup_no_well": ("bias_pa", "fwd_ramp_mv"),
+    "cmp_no_decision": ("toutp", "delay_ns"),
+    "cmp_no_inn": ("basepos", "kick_mv"),
+    "clkdrv_weak_plate": ("rise_time", "edge_ns"),
+    "clkdrv_stuck_plate": ("b_fall", "rise_lead_ns"),
 }
 
 
@@ -38,7 +122,8 @@ def run(case, init):
 
 
 def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    # Both print lines and the padded lines of meas
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) +=  ?(\S+)", text)}
 
 
 def check_known(case, text):
@@ -52,17 +137,19 @@ def check_known(case, text):
 
 
 def check_broken(case, text):
-    measure = BROKEN[case]
+    measure, figure = BROKEN[case]
     problems = []
-    if not re.search(rf"(?i)measure\s+{measure}\b.*(out of interval|failed)", text):
+    # ngspice closes the run with a line for every measure that failed
+    if not re.search(rf"(?im)^\s*meas\s+\w+\s+{measure}\s.*failed!$", text):
         problems.append(f"no failed measure {measure} reported")
-    if re.search(r"(?m)^wakeup_us = ", text):
-        problems.append("a wake-up figure was printed from a run that has none")
+    if figure in figures(text):
+        problems.append(f"{figure} was printed from a run that has none")
     return problems
 
 
 def main():
-    misses = set(MISSES.read_text().split()) if MISSES.exists() else set()
+    # One case a line, its name first and then the reason
+    misses = {line.split()[0] for line in MISSES.read_text().splitlines() if line.strip()} if MISSES.exists() else set()
     passed = failed = listed = 0
     with tempfile.TemporaryDirectory() as init:
         # The same start-up settings that signoff gives every run

@@ -1,0 +1,41 @@
+Known-answer waveforms for the start-up time and ramp junction bias, worst first
+
+* PD falls through 0.5 V at 2.0005 us. VOUT ramps from 0 at 0.5 us to 1.8 V at
+* 2 us and to 3.0 V at 4 us, so it enters the band at 3.75 us and the start-up
+* takes 1.7495 us. The plates and wells follow VOUT but for one pulse each, so
+* the four junctions peak at 270 (TA over NWA, at 100 ns with the supply still
+* off), 110, 120 and 130 mV.
+
+VPD pd 0 pwl(0 1.0 2u 1.0 2.001u 0)
+VOUT vout 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 6000n 3)
+
+* PLATE AND WELL NODES
+.subckt pump_nodes top_a top_b well_a well_b
+RTA top_a ta 1
+RTB top_b tb 1
+RNWA well_a nwa 1
+RNWB well_b nwb 1
+.ends
+
+.subckt top_nodes top_a top_b well_a well_b
+XPUMP top_a top_b well_a well_b pump_nodes
+.ends
+
+XDUT ta tb nwa nwb top_nodes
+VTA ta 0 pwl(0n 0 99n 0 100n 0.27 110n 0.27 111n 0 500n 0
++ 2000n 1.8 4000n 3 4999n 3 5000n 2.88 5010n 2.88 5011n 3
++ 6000n 3)
+VTB tb 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 4499n 3 4500n 3.11
++ 4510n 3.11 4511n 3 5499n 3 5500n 2.87 5510n 2.87 5511n 3
++ 6000n 3)
+VNWA nwa 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 4999n 3 5000n 2.88
++ 5010n 2.88 5011n 3 6000n 3)
+VNWB nwb 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 5499n 3 5500n 2.87
++ 5510n 2.87 5511n 3 6000n 3)
+
+.tran 1n 6u
+.control
+run
+.include ../../benches/startup.inc
+.endc
+.end
