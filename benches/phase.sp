@@ -74,9 +74,11 @@ XS3 vdd vddb 0 clk pd3 fb ref ev3 ph3 kickb3 phase_site
 RPD4 pds4 pd4 {rclk}
 XS4 vdd vddb 0 clk pd4 fb ref ev4 ph4 kickb4 phase_site
 
-* The kit's flops switch within one default time step, so the truncation error is held tighter
+* The kit's flops switch within one default time step, so the truncation error is held tighter.
+* With the drawn comparator in the bench the step is also held to 0.4 ns, as in the
+* whole-circuit benches, because its latch regenerates in under a nanosecond.
 .option klu trtol=0.5
-.tran 2n {11.6*tp}
+.tran 2n {11.6*tp} 0 0.4n
 .save v(vdd) v(clk) v(pat) i(vddn) v(xsn.xdut.high) v(kickbn)
 + v(evn) v(phn) v(pdn) v(ev1) v(ph1) v(pd1)
 + v(ev2) v(ph2) v(pd2) v(ev3) v(ph3) v(pd3)
@@ -143,7 +145,7 @@ foreach s n 1 2 3 4
   let up = v(ev$s) gt vh
   let rise = (up[1,n-1] - up[0,n-2]) gt 0.5
   let count = mean(rise)*length(rise)
-  let running = v(pd$s)[1,n-1] lt vh
+  let running = v(pd$s)[1,n-1] lt 0.2*vh
   let up10 = v(ev$s) gt 0.2*vh
   let up90 = v(ev$s) gt 1.8*vh
   let rise10 = ((up10[1,n-1] - up10[0,n-2]) gt 0.5)*running

@@ -13,6 +13,7 @@ VPD pds 0 {vdd}
 RPD pds pd {rclk}
 
 XDUT vdd 0 vout clk vref pd alfpump
+.include divider_nodeset.inc
 
 * LOAD
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6

@@ -16,6 +16,7 @@ VPD pds 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 RPD pds pd {rclk}
 
 XDUT vdd 0 vout clk vref pd alfpump
+.include divider_nodeset.inc
 
 * LOAD
 * 100 pF of MIM with an ammeter, and the load current

@@ -13,4 +13,4 @@ Fix: the two top units are 15.70 um square, 0.6% more capacitance. We ran a scra
 | ff_hot | -5.6 mV | -0.2 mV | 1.2 mV | 0.3 mV | 0.0 mV |
 | ff, 1.98 V, -40 C | -5.8 mV | -0.1 mV | 1.0 mV | 0.4 mV | 0.2 mV |
 
-A step of 0.04 um in the unit moves the error by about 7 mV, so the trim is set by the drawn size and the MIM's edge capacitance more than by the corner. The divider's settling row (`divider_settle`, 25 ns after a 40 mV step) is unchanged by the trim.
+A step of 0.04 um in the unit moves the error by about 7 mV, so the size must be kept to the hundredth of a micron when the divider is drawn. The divider's settling row (`divider_settle`, 25 ns after a 40 mV step) stays met, at 0.33 mV at tt and 0.15 to 0.53 mV over the crossings.

@@ -35,6 +35,6 @@ The kick's margin against the well's own capacitance was checked on the schemati
 ## Limits of the scheme
 
 - The kick runs only until the first regulated decision. If VOUT is later pulled far below VDD plus a PMOS threshold (about 2.4 V), by a load well beyond the 10 uA that the macro is specified for, the toggles that bring it back run without a kick, and the junctions see up to about 0.9 V again, as before this change. A new PD cycle restores the kick.
-- The kick costs about 0.3 pC a toggle while it runs, which lengthens no wake-up figure.
+- The kick costs about 0.3 pC a toggle while it runs. The kick node falls in 25 ns (10 to 90%, `kick_fall_ns` in the doubler bench at tt, extracted), inside the 50 ns before the next toggle can come.
 
 Three earlier schemes missed, and their records are in `doc/attempts/`.
