@@ -98,4 +98,4 @@ On a fresh machine:
 
 One bench at one corner: `make bench-doubler CORNER=ff_hot` (benches: regulate, powerdown, startup, doubler, clkdrv, cmp, phase, divider, pdsw). `make layout` builds the GDS into `build/gds/`, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.md`), and `make plots` redraws the layout pictures.
 
-The two clean-clone runs of `.ci/run` took about 71 minutes (commit a2f1079) and 64 minutes (commit cca1ec1) on 8 cores, against an aim of 30 minutes. Nearly all of it is the 26 whole-circuit regulate runs with the drawn blocks extracted, 8 to 15 minutes of one core at 10 uA and 25 to 30 at no load.
+The two clean-clone runs of `.ci/run` took about 71 minutes (commit a2f1079) and 64 minutes (commit cca1ec1) on 8 cores, against an aim of 30 minutes. Nearly all of it is the 26 whole-circuit regulate runs with the drawn blocks extracted, 8 to 15 minutes of one core at 10 uA and 25 to over 30 at no load.
