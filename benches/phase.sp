@@ -11,8 +11,12 @@ Alfpump phase logic with power-down released across the clock period
 * ONE SITE
 * The block with the comparator it clocks and the clock drivers it feeds
 .subckt phase_site VDD VDDB VSS CLK PD INP INN EV PH KICKB
-XDUT VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB alfpump_phase
+XDUT VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB GCLKB HIGH alfpump_phase
 XCMP VDDB VSS INP INN EV OUTP OUTN alfpump_cmp
+
+* SEQUENCER PINS
+CSCLKPIN GCLKB VSS 1.5f ; clock-stop OR gate input
+CHIGHPIN HIGH VSS 3.7f ; gate input and a flop's D
 
 * CLOCK DRIVERS
 XDRV VDDB VSS PH PD ARMED KICKB BA BB KA KB alfpump_clkdrv
@@ -79,7 +83,7 @@ XS4 vdd vddb 0 clk pd4 fb ref ev4 ph4 kickb4 phase_site
 * whole-circuit benches, because its latch regenerates in under a nanosecond.
 .option klu trtol=0.5
 .tran 2n {11.6*tp} 0 0.4n
-.save v(vdd) v(clk) v(pat) i(vddn) v(xsn.xdut.high) v(kickbn)
+.save v(vdd) v(clk) v(pat) i(vddn) v(xsn.high) v(kickbn)
 + v(evn) v(phn) v(pdn) v(ev1) v(ph1) v(pd1)
 + v(ev2) v(ph2) v(pd2) v(ev3) v(ph3) v(pd3)
 + v(ev4) v(ph4) v(pd4)
@@ -110,15 +114,15 @@ let ev_width_ns = (ev_after_rise + ev_after_fall)/2*1e9
 print ev_width_ns
 
 * DECISION LATCH AROUND POWER-DOWN
-meas tran high_before find v(xsn.xdut.high) at=$&tp*9.15
-meas tran high_after find v(xsn.xdut.high) at=$&tp*11.5
+meas tran high_before find v(xsn.high) at=$&tp*9.15
+meas tran high_after find v(xsn.high) at=$&tp*11.5
 let dec_before_pd = high_before gt vh
 let dec_after_pd = high_after gt vh
 print dec_before_pd dec_after_pd
 
 * WAKE-UP KICK
 * KICKB low from PD release to the first high decision, high after it, low again in power-down
-meas tran t_first_high when v(xsn.xdut.high)=$&vh rise=1 td=$&tp*1.35
+meas tran t_first_high when v(xsn.high)=$&vh rise=1 td=$&tp*1.35
 let t_before = t_first_high - 2n
 let t_after = t_first_high + 10n
 meas tran kick_before find v(kickbn) at=$&t_before

@@ -12,8 +12,9 @@ RREF refs vref {rref}
 VPD pds 0 {vdd}
 RPD pds pd {rclk}
 
-XDUT vdd 0 vout clk vref pd alfpump
+XDUT vdd 0 vout clk vref pd ready alfpump
 .include divider_nodeset.inc
+CREADY ready 0 10f ; a gate input and a short wire
 
 * LOAD
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6

@@ -4,7 +4,9 @@ Alfpump whole circuit: wake-up and regulation into 100 pF
 
 .param iload=10u fclk=10e6 rclk=200 tedge=1n vref=1.2 rref=10k
 .param trelease=1u
-.param tstop={iload > 1u ? 22u : 50u}
+* The window after the 2 us settle holds over 50 transfers at 10 uA, and at no
+* load at least one whole pump period at every corner
+.param tstop={iload > 1u ? 12u : 32u}
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -15,8 +17,9 @@ RREF refs vref {rref}
 VPD pds 0 pwl(0 {vdd} {trelease} {vdd} {trelease+tedge} 0)
 RPD pds pd {rclk}
 
-XDUT vdd 0 vout clk vref pd alfpump
+XDUT vdd 0 vout clk vref pd ready alfpump
 .include divider_nodeset.inc
+CREADY ready 0 10f ; a gate input and a short wire
 
 * LOAD
 * 100 pF of MIM with an ammeter, and the load current
@@ -29,8 +32,13 @@ ILOAD vil 0 {iload}
 * jump state and gave wrong decisions, so the step is held to 0.4 ns.
 .options reltol=1e-4
 .tran 1n {tstop} 0 0.4n
-.save v(vout) v(vdd) i(vdd) i(vil) v(pd)
+.save v(vout) v(vdd) i(vdd) i(vil) v(pd) v(ready)
 
 * WAKE-UP, REGULATION AND POWER FIGURES
 .include regulation.inc
+
+* READY
+.control
+.include ready.inc
+.endc
 .end

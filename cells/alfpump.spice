@@ -4,11 +4,22 @@
 .include alfpump_cmp.spice
 .include alfpump_divider.spice
 .include alfpump_pdsw.spice
+.include ../build/sequencer/alfpump_sequencer.spice
 
-.subckt alfpump VDD VSS VOUT CLK VREF PD
+* MACRO
+* The sequencer is the synthesised netlist of the kit's cells, so its supply
+* current counts in the macro's own.
+.subckt alfpump VDD VSS VOUT CLK VREF PD READY
+XCORE VDD VSS VOUT CLK VREF PD SCLK HIGH alfpump_core
+XSEQ VDD VSS SCLK PD HIGH READY alfpump_sequencer
+.ends alfpump
+
+* ANALOG CORE
+* Every block but the sequencer, which a bench may run in Icarus on SCLK and HIGH
+.subckt alfpump_core VDD VSS VOUT CLK VREF PD SCLK HIGH
 
 * CONTROL
-XPHASE VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB alfpump_phase
+XPHASE VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB SCLK HIGH alfpump_phase
 XCMP VDD VSS FB VREF EV OUTP OUTN alfpump_cmp
 
 * POWER STAGE
@@ -28,4 +39,4 @@ CWFB FB VSS 5f
 CWREF VREF VSS 5f
 CWEV EV VSS 8f
 CWPH PH VSS 5f
-.ends alfpump
+.ends alfpump_core

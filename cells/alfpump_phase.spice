@@ -1,4 +1,4 @@
-.subckt alfpump_phase VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB
+.subckt alfpump_phase VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB GCLKB HIGH
 
 * POWER-DOWN AND CLOCK GATE
 XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ static input, minimum
@@ -123,4 +123,10 @@ CWARMED ARMED VSS 5f ; runs to the drivers
 CWARMEDB ARMEDB VSS 2f
 CWPHQ PH VSS 2f
 CWPHB PHB VSS 2f
+
+* SEQUENCER WIRES
+* The sequencer's own pins load these nets in the whole circuit, and its bench
+* beside Icarus adds them as capacitors.
+CWSCLK GCLKB VSS 5f
+CWSHIGH HIGH VSS 5f
 .ends alfpump_phase

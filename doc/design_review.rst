@@ -48,13 +48,15 @@ corners are those of ``signoff/alfpump.toml``.
      - A stale high decision raises READY at wake-up.
      - fatal
      - PD resets the decision latch to low.
-     - ``phase_stale_decision``; the sequencer case is not built yet
+     - ``phase_stale_decision``; the stale-decision case of the sequencer
+       bench (``sequencer_bench``)
    * - R5
      - No defined state at power-up with PD low during the ramp.
      - fatal
      - PD is held high while VDD ramps, and is the sequencer's reset.
-     - ``startup`` (ramp from zero with PD high); the Icarus reset test is not
-       built yet
+     - ``startup`` (ramp from zero with PD high, the RTL through d_cosim),
+       ``sequencer_reset`` (Icarus, RTL and mapped cells), the PD-after-READY
+       case of ``sequencer_bench``
    * - R6
      - VDD collapsing with PD low lets FB float to VOUT on the core comparator.
      - serious
@@ -71,9 +73,11 @@ corners are those of ``signoff/alfpump.toml``.
    * - R8
      - CI had no time margin.
      - serious
-     - Regulation window follows the load (22 us at 10 uA, 50 us at no load),
-       faults aimed at the short doubler bench.
-     - CI time in the README
+     - Regulation window follows the load (12 us at 10 uA, 32 us at no load,
+       ``doc/notes/regulate-run-time.md``), faults aimed at short benches. A
+       run at 10 uA still takes about 6.5 minutes of a core with the drawn
+       blocks extracted, against 3 planned, and CI stays over 30 minutes.
+     - CI time in the README; ``ci-time`` in ``signoff/pending``
    * - R9
      - The locked table is of kind models, with no DRC, LVS or extraction.
      - serious
@@ -104,10 +108,12 @@ corners are those of ``signoff/alfpump.toml``.
      - Flying capacitors raised to 5 pF. With the threshold at 3.055 V the
        pump gives 15.4 uA at ss_cold, and 11.2 uA with low MIM, against the
        10.5 uA that the load and divider take.
-     - ``doubler_strength_high_threshold`` at every corner. The low-MIM case
-       is a crossing run outside CI: the doubler bench at ss_cold and
-       vout = 3.055, with the kit's low capacitor parameters put in its deck
-       by hand.
+     - ``doubler_strength_high_threshold`` at every corner, and
+       ``doubler_strength_lowcap`` at slow and cold with low MIM
+       (``signoff/alfpump_crossing_rows.toml``). On the extracted doubler with
+       the switched wells the low-MIM case gives 10.0 uA, and 9.51 uA with
+       the wake-up kick on, so it is open in ``signoff/pending``, and the
+       model's load sweep shows READY missing from 8.5 to 10 uA there.
    * - S2
      - In wake-up from VOUT = VDD the transfer switch junctions forward-bias
        by about 0.9 V, and silicon would lose that charge to the substrate
@@ -133,16 +139,26 @@ corners are those of ``signoff/alfpump.toml``.
        1.45 uA at ff_hot, and d_cosim draws no supply current, so no bench
        would show it.
      - fatal
-     - Sequencer clocked after the first gate, its clock stopped after READY,
-       its netlist at transistor level in ``regulate`` and ``powerdown``.
-     - Not built yet: the sequencer stands in ``signoff/pending``
+     - Sequencer clocked from the phase block's gated clock GCLKB, its clock
+       held high by an OR gate once READY is set, its synthesised netlist at
+       transistor level in ``regulate`` and ``powerdown``. The OR gate's own
+       charge is about 0.03 fJ a cycle, but its input pin (1.5 fF) costs the
+       GCLKB driver about 5 fJ a cycle, which ``phase_charge`` counts.
+     - ``ipd`` at ff_hot and ``iq`` at tt with the synthesised netlist;
+       ``ready_wakeup`` and ``ready_startup`` (READY through d_cosim);
+       the no-edge-after-READY check of ``sequencer_bench``
    * - V2
      - Sampling HIGH on rising edges only can lock out READY when the
        decisions alternate and every high falls on the other edge.
      - serious
-     - A sticky flag set by the first high decision, or both edges sampled.
-     - Not built yet: the sequencer bench and the model's load sweep stand in
-       ``signoff/pending``
+     - Both edges sampled: a falling-edge flop keeps HIGH for the next
+       rising edge.
+     - The one-edge cases of ``sequencer_bench``; the planted fault
+       ``sequencer_rising_edge_only``; the model's load sweep at slow and cold
+       (``make model-sweep``, ``doc/model.md``), where the highs fell on one
+       edge at nine loads and READY came at each. At 8.5 to 10 uA with the
+       threshold 3 sigma high and low MIM READY does not come, because the
+       pump is too weak there (S1, listed in ``signoff/pending``)
    * - V3
      - A well-to-plate switch gated by the other top plate turns on only a
        threshold over VOUT, so the junction still reaches 0.6 to 0.7 V on the

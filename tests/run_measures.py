@@ -86,6 +86,12 @@ KNOWN = {
         "lowneg": (-3.7e-3, 1e-6, False),
         "kick_mv": (2.7, 0.001, False),
     },
+    "ready_known": {
+        "t_ready_release": (1.0005e-6, 1e-12, False),
+        "t_ready": (4.001e-6, 1e-12, False),
+        "ready_us": (3.0005, 1e-4, False),
+        "vout_ready_v": (3.0001, 1e-4, False),
+    },
     "clkdrv_known": {
         "rise_time": (4.0e-9, 1e-12, False),
         "fall_time": (2.0e-9, 1e-12, False),
@@ -98,6 +104,38 @@ KNOWN = {
         "edge_ns": (4.0, 0.001, False),
         "rise_lead_ns": (0.2, 0.001, False),
     },
+    "model_wakeup_known": {
+        "t_release": (500.5e-9, 1e-12, False),
+        "t_band": (1936.364e-9, 1e-12, False),
+        "wakeup_transistor_us": (1.435864, 1e-5, False),
+    },
+    "model_pump_known": {
+        "q_transfer_1v9_pc": (4.0, 0.001, True),
+        "q_transfer_2v5_pc": (3.0, 0.001, True),
+        "q_transfer_2v9_pc": (2.0, 0.001, True),
+        "q_transfer_3v1_pc": (1.0, 0.001, True),
+        "q_transfer_vddhigh_pc": (5.0, 0.001, True),
+        "c_rail_pf": (50.0, 0.001, True),
+    },
+    "model_phase_known": {
+        "arm_falls": (1.0, 0.0, False),
+        "q_phase_fc": (90.0, 0.001, True),
+        "q_cmp_fc": (45.0, 0.001, True),
+        "i_leak_na": (2.0, 0.001, True),
+        "i_divider_ua": (0.25, 0.001, True),
+        "r_divider_mohm": (12.2, 0.001, True),
+        "divider_ratio": (0.4, 1e-5, False),
+        "q_transfer_2v95_pc": (3.1004, 0.001, True),
+        "q_overhead_pc": (1.5492, 0.002, True),
+        "tau_transfer_ns": (0.768, 0.01, True),
+        "t_toggle_ns": (10.565, 0.01, False),
+        "high_fall_ns": (2.0, 0.001, False),
+        "high_rise_ns": (3.0, 0.001, False),
+        "threshold_v": (2.999184, 2e-6, False),
+        "cmp_offset_mv": (-0.3266, 0.002, False),
+        "ev_delay_ns": (1.0, 0.001, False),
+        "cmp_delay_ns": (0.7, 0.001, False),
+    },
 }
 
 # CASES THAT MUST FAIL
@@ -108,10 +146,14 @@ BROKEN = {
     "doubler_no_well": ("bias_pa", "fwd_peak_mv"),
     "doubler_no_wake": ("t_wake", "fwd_wake_mv"),
     "startup_no_well": ("bias_pa", "fwd_ramp_mv"),
+    "ready_no_edge": ("t_ready", "ready_us"),
     "cmp_no_decision": ("toutp", "delay_ns"),
     "cmp_no_inn": ("basepos", "kick_mv"),
     "clkdrv_weak_plate": ("rise_time", "edge_ns"),
     "clkdrv_stuck_plate": ("b_fall", "rise_lead_ns"),
+    "model_wakeup_no_band": ("t_band", "wakeup_transistor_us"),
+    "model_pump_no_toggle": ("t_from", "q_transfer_1v9_pc"),
+    "model_phase_no_flip": ("t_flip", "threshold_v"),
 }
 
 

@@ -1,0 +1,169 @@
+# Real-number model
+
+The model in `model/alfpump_model.sv` is a timed SystemVerilog model of the macro for Icarus (`iverilog -g2012`). It follows the rail through pulse skipping, load steps, power-down and wake-up, and books the charge that each event takes from VDD. It has the ports of the analog core as the sequencer sees them, so the sequencer's bench and our own runs put the RTL sequencer beside it.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| `clk` | input | logic | CLK pin, 10 MHz |
+| `pd` | input | logic | PD pin, active high |
+| `iload` | input | real | Load current on VOUT, in amperes |
+| `sclk` | output | logic | Sequencer clock: the inverse of `clk`, held high while `pd` |
+| `high` | output | logic | Decision latch: low from PD until a fresh decision, then the decision of each edge |
+| `vout` | output | real | VOUT in volts, held at VDD while `pd` |
+
+## Equations
+
+The rail is one capacitor. Between events the model integrates
+
+    C_RAIL dVOUT/dt = i_transfer - iload - VOUT / R_DIV
+
+in steps of T_STEP (1 ns) while PD is low. In power-down VOUT is VDD, and the charge of the rail above VDD goes back to the supply through the PD switch at PD entry.
+
+Each charge switch of the doubler is gated by the opposite top plate, which ends a transfer near VOUT. Below VDD + V_TN the switch cannot pull its flying capacitor up to VDD, so the precharge is
+
+    v_pre = min(VDD, VOUT - V_TN - K_TN (VOUT - VDD))
+
+and the charge of one transfer into a held output is
+
+    q_held = C_EFF (v_pre + VDD - V_DROP - VOUT)
+
+A real rail rises while it takes the charge, so the transfer is shared between the flying capacitor and the rail:
+
+    q = q_held / (1 + C_EFF / C_RAIL)
+
+The charge arrives as q (1 - exp(-(t - T_TOGGLE) / TAU_TRANSFER)) after the clock edge.
+
+The comparator decides on both clock edges. T_DECIDE after an edge it compares RATIO VOUT with VREF + OFFSET (or RATIO V_THRESHOLD when a run sets the threshold directly). HIGH takes the decision T_HIGH after the edge, and a low decision toggles the pump T_TOGGLE after the edge. A decision, its HIGH and its toggle are dropped if PD rises in between.
+
+After PD release the arming chain lets the first decision through on the first edge that follows a falling clock edge. Released while CLK is low, that is the third edge; released while CLK is high, the second. The transistor runs show both: the decision deck releases PD with CLK low and sees the first EV on the third edge, and the whole-circuit wake-up releases it with CLK high and sees the first toggle 10 ns after the second edge.
+
+Supply charge is booked as follows:
+
+- Q_PHASE on every clock edge while PD is low, for the phase logic.
+- Q_CMP for every decision, for the comparator.
+- 2 q + Q_OVERHEAD for every toggle, for the doubler and its drivers.
+- I_LEAK while running and I_PD in power-down.
+
+## Parameters
+
+The model's defaults are the typical values below. The bench writes each corner's set as `alfpump_params.svh`, a list of named parameter values that a bench includes in the model's parameter list.
+
+| Parameter | Meaning | tt | ss_cold_lowrc | Taken from |
+|---|---|---|---|---|
+| VDD | Supply | 1.8 V | 1.62 V | Corner |
+| C_RAIL | Rail capacitor | 100.1 pF | 89.0 pF | MIM rail of the whole-circuit benches, charged by 1 uA |
+| C_EFF | Flying capacitance seen by the headroom | 5.33 pF | 5.22 pF | Charge at 2.9 and 3.1 V |
+| V_DROP | Headroom lost in the switches and plate edges | 73 mV | 97 mV | Charge at 2.9 V |
+| V_TN | Charge switch threshold at VOUT = VDD | 0.925 V | 1.107 V | Charge at 1.9 V |
+| K_TN | Threshold rise per volt of VOUT | 0.061 | 0.046 | Charge at 1.9 and 2.5 V |
+| TAU_TRANSFER | Transfer time constant | 8.49 ns | 8.36 ns | 50% and 90% of one transfer |
+| T_TOGGLE | Clock edge to start of transfer | 9.77 ns | 11.61 ns | Same transfer |
+| RATIO | Divider ratio | 0.3999 | 0.3999 | FB over VOUT, resistor ratio |
+| OFFSET | Comparator offset at FB | -1.05 mV | -0.98 mV | Threshold ramp |
+| T_DECIDE | Clock edge to EV | 1.10 ns | 1.77 ns | Decision deck |
+| T_HIGH | Clock edge to HIGH, mean of both senses | 2.09 ns | 3.37 ns | Decision deck |
+| ARM_FALLS | Falling edges that arm the chain | 1 | 1 | First EV after PD release |
+| Q_CMP | Comparator charge a decision | 46.9 fC | 40.9 fC | High decisions, own supply |
+| Q_PHASE | Phase logic charge an edge | 89.0 fC | 72.6 fC | High decisions, own supply |
+| Q_OVERHEAD | Toggle charge beyond 2 q | 0.43 pC | 0.46 pC | Low decisions, stage supply |
+| R_DIV | Divider resistance | 12.0 Mohm | 10.2 Mohm | Divider current at 3.05 V |
+| I_LEAK | Drivers and doubler between toggles | 2.5 nA | 0.02 nA | High decisions, stage supply |
+| I_PD | Power-down current | 64 nA | 64 nA | Not simulated here |
+
+I_PD is the power-down figure of the whole circuit at ff_hot (the README's results table), used as a bound at every corner. A 0.2 us power-down window after a run still carried over 1 uA of settling current from the stage supply, so a short transient cannot give the leakage itself.
+
+## Extraction
+
+The `model` bench (`signoff/include/model.toml`) runs `benches/model.py` once at tt. It copies three decks from `benches/` into its run folder, replaces their cell includes with the corner's header and netlist, and runs them with ngspice, two at a time:
+
+- `model_pump.sp` holds VOUT with a source at 1.9, 2.5, 2.9 and 3.1 V, and at 2.2 V with VDD 10% high, each behind its own clock drivers and doubler with PH toggling every 50 ns and the well kick running as in wake-up. It takes the charge of eight transfers into each source after four settling toggles, and the capacitance of the MIM rail that the whole-circuit benches use.
+- `model_phase.sp` has the phase logic, comparator, drivers, doubler and divider, each block on a supply of its own, with VOUT held by a source and the divider connected from the operating point on. VOUT sits 50 mV over the threshold, 50 mV under it, over it again, and then ramps from 2.94 to 3.06 V in 3.75 mV a decision. The deck gives the charge per edge and per decision, the idle stage current, the divider ratio and current, the charge, shape and overhead of four toggles, the delays of EV, HIGH and the comparator, and the threshold at the first high decision of the ramp.
+- `model_wakeup.sp` is the whole analog core released from PD at 10 uA into the 100 pF MIM rail, with `.options reltol=1e-4`, a 0.4 ns maximum step and the divider string started at 0 V. It stops when VOUT passes 2.9 V.
+
+The script fits the charge equation: C_EFF and V_DROP from the two points above the knee, V_TN and K_TN from the two below it. It checks the fit at the high-supply point and prints the worst error as `q_fit_error_pct`. It then writes the parameters, compiles the model with `benches/model_wakeup.sv`, runs the same wake-up (PD released 25 ns after a rising clock edge, 10 uA, with C_RAIL from the deck), lets the load fall to zero, and takes the supply current over six transfers after the first high decision. It exits non-zero if a deck, a measure, the compile or the model run fails.
+
+The measurements live in `benches/model_pump.inc`, `model_phase.inc` and `model_wakeup.inc`. `python3 tests/run_measures.py` (`make unit`) runs them on known waveforms in `tests/cases/model_*.sp`, six cases, three of which must fail for a missing input.
+
+## Results at typical
+
+Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the working tree with the sequencer split in progress. The run took 1 min 52 s of wall time and 2 min 52 s of CPU.
+
+| Figure | Value |
+|---|---|
+| `wakeup_transistor_us` | 1.586 |
+| `wakeup_model_us` | 1.638 |
+| `wakeup_error_pct` (row `model_wakeup`, at most 15%) | 3.27 |
+| `threshold_v` (row `model_threshold`, 2.9875 to 3.0125 V) | 2.998 |
+| `q_transfer_1v9_pc`, `2v5`, `2v9`, `3v1` | 4.238, 4.044, 3.341, 2.276 |
+| `q_transfer_vddhigh_pc` (2.2 V, 1.98 V supply) | 5.131 |
+| `q_fit_error_pct` | 0.52 |
+| `q_transfer_2v95_pc` (decision deck) | 3.130 |
+| `cmp_delay_ns` at the threshold | 1.11 |
+| `high_fall_ns`, `high_rise_ns` | 1.90, 2.28 |
+| `iq_model_ua`, no load | 3.26 |
+
+The model reaches 2.85 V one transfer later than the transistors. Against the rail steps of the transistor wake-up, its charge per transfer is up to 2% low from 1.8 to 2.7 V and up to 5% high between 2.75 and 2.85 V, where the knee of the precharge is softer in the transistors than in the model. The modelled no-load supply current of 3.26 uA is the phase logic (1.78 uA), the comparator (0.94 uA), the divider's current taken twice from VDD (0.51 uA) and the toggles' overhead.
+
+HIGH moves 1.9 to 2.3 ns after the clock edge at tt and 3.1 to 4.1 ns at ss_cold_lowrc, measured on the CLK pin. The window of 3 to 15 ns that the architecture gives the sequencer does not hold at tt.
+
+At ss_cold_lowrc the same bench (`signoff sim signoff/crossings/alfpump_model_corners.toml model --corner ss_cold_lowrc`, 2 min 23 s wall, 4 min 2 s CPU) gave 3.887 us for the transistors against 4.044 us for the model, an error of 4.0%, with a fit error of 3.8% at the high-supply point. The first run at that corner took the rail as 100 pF and gave 15.6%. The MIM rail is 89 pF there, and the model now takes the rail's capacitance from the deck.
+
+## Load sweep at slow and cold
+
+`benches/model_sweep.sv` runs two models with two RTL sequencers from `rtl/alfpump_sequencer.sv`, one with the threshold at 3.055 V and one at 2.945 V, the 3 sigma limits. The parameters are those of ss_cold_lowrc (1.62 V, -40 C, low MIM and resistors). The load steps from 0 to 10 uA by 0.1 uA. Each step is a release 25 ns after a rising clock edge, after 1 us of power-down, and lasts 25 us. Every decision from READY to the end of the run is sorted by edge.
+
+    signoff sim signoff/crossings/alfpump_model_corners.toml model --corner ss_cold_lowrc
+    iverilog -g2012 -I build/signoff/alfpump_model_corners.sim.model/spec/model/ss_cold_lowrc \
+        -o build/model/ss_cold_lowrc/sweep.vvp model/alfpump_model.sv rtl/alfpump_sequencer.sv benches/model_sweep.sv
+    vvp -n build/model/ss_cold_lowrc/sweep.vvp
+
+The run took 42 s of CPU. It ends with `ready_missing = 16` and exits non-zero.
+
+| Threshold | Loads with READY | READY after PD release | Loads without READY |
+|---|---|---|---|
+| 2.945 V | 0 to 10 uA, all 101 | 3.4 to 4.7 us | none |
+| 3.055 V | 0 to 8.4 uA | 4.1 to 9.6 us | 8.5 to 10 uA |
+
+READY does not come at every load. With the threshold 3 sigma high the rail settles below 3.055 V above 8.4 uA, because the pump then delivers less than the load and the divider take. The decision deck runs the doubler with the well kick on, as it is from PD release to the first high decision. A scratch run of two held-output sites at 3.055 V at this corner, one with the kick on and one with it off, gave 9.51 uA and 10.02 uA. With the rail sharing each transfer and the divider's 0.3 uA, the kick-on figure leaves about 8.7 uA for the load. This is the strength that the pending row `doubler_strength_lowcap` misses, now seen at the sequencer's output.
+
+At some loads all high decisions after READY land on one edge, and a sequencer that sampled one edge alone would miss half of them or all. The sequencer samples both edges, and READY came at each of these loads.
+
+| Threshold | Load | Highs on rising edges | Highs on falling edges |
+|---|---|---|---|
+| 3.055 V | 4.1 uA | 201 | 0 |
+| 3.055 V | 6.4 uA | 0 | 96 |
+| 3.055 V | 7.5 uA | 46 | 0 |
+| 3.055 V | 7.9 uA | 0 | 29 |
+| 3.055 V | 8.0 uA | 0 | 25 |
+| 3.055 V | 8.3 uA | 11 | 0 |
+| 3.055 V | 8.4 uA | 0 | 6 |
+| 2.945 V | 9.6 uA | 0 | 203 |
+| 2.945 V | 9.7 uA | 0 | 203 |
+
+Between 7.0 and 7.4 uA the highs split about evenly between the edges in this model, so the one-edge pattern appears at 7.5 uA and not at 7.3 uA.
+
+## Duty-cycled runs
+
+`benches/model_duty.sv` wakes the same pair every millisecond for ten cycles. Each wake-up is held until both models have READY, or 25 us, then for 10 us of use at the load, and then PD rises until the next millisecond. The supply current is averaged over the ten whole periods. The net figure subtracts the rail's charge that the PD switch returns to VDD, which a supply that cannot sink current does not recover.
+
+    iverilog -g2012 -Pmodel_duty.I_LOAD=10e-6 -I build/signoff/alfpump_model_corners.sim.model/spec/model/ss_cold_lowrc \
+        -o build/model/ss_cold_lowrc/duty.vvp model/alfpump_model.sv rtl/alfpump_sequencer.sv benches/model_duty.sv
+    vvp -n build/model/ss_cold_lowrc/duty.vvp
+
+| Corner | Load | Threshold | READY after release | VOUT at READY | Lowest VOUT in use | Supply current | Net of return |
+|---|---|---|---|---|---|---|---|
+| ss_cold_lowrc | 10 uA | 3.055 V | none in 10 cycles | | | 1.437 uA | 1.311 uA |
+| ss_cold_lowrc | 10 uA | 2.945 V | 4.725 us every cycle | 2.9402 V | 2.9391 V | 1.285 uA | 1.167 uA |
+| ss_cold_lowrc | 1 uA | 3.055 V | 4.325 us every cycle | 3.0590 V | 3.0542 V | 0.440 uA | 0.312 uA |
+| ss_cold_lowrc | 1 uA | 2.945 V | 3.525 us every cycle | 2.9550 V | 2.9442 V | 0.407 uA | 0.289 uA |
+| tt | 10 uA | 3.055 V | 2.125 us every cycle | 3.0541 V | 3.0490 V | 0.634 uA | 0.507 uA |
+| tt | 10 uA | 2.945 V | 1.925 us every cycle | 2.9402 V | 2.9390 V | 0.608 uA | 0.492 uA |
+
+The tt rows used the parameter set of the tt bench run above (`-I build/signoff/alfpump.sim.model/spec/model/tt`). At 10 uA with the threshold high at ss_cold_lowrc every cycle failed, for the reason of the sweep, and each failed cycle stayed awake for 35 us, which raises both supply figures of that run. The cycles repeat exactly, since the model has no noise and each cycle starts from power-down at the same clock phase. I_PD contributes 64 nA to every figure.
+
+## Open points
+
+- The charge per transfer is taken with the well kick on, the wake-up condition. In regulation the kick is off, and at ss_cold_lowrc that gives about 5% more charge at 3.055 V, so the model is slightly pessimistic in regulation.
+- Between the knee and 2 VDD at ss_cold_lowrc the fit is a line through two points, and the high-supply point sits 3.8% off it.
+- I_PD is a bound, not a simulated figure at each corner.
+- Decisions have no noise and no mismatch. The 3 sigma thresholds stand in for the mismatch.
