@@ -110,9 +110,9 @@ model-duty:
 	vvp -n build/model/$(MODEL_CORNER)/duty.vvp > build/model/$(MODEL_CORNER)/duty.txt; status=$$?; \
 		cat build/model/$(MODEL_CORNER)/duty.txt; exit $$status
 
-# Datasheet curves at tt: signoff's regulate deck at 10 uA, run again at six loads
-datasheet-plots: layout sequencer
-	signoff sim $(CONFIG) regulate --corner tt --samples 0 --at iload=1e-5
+# Datasheet curves at tt: the regulate deck that figures leaves at 10 uA, run
+# again at six loads
+datasheet-plots: figures
 	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib
 	build/venv/bin/python doc/plot_datasheet.py
 

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = [ROOT / "signoff/alfpump.limits.toml", ROOT / "signoff/include/blocks.toml", ROOT / "signoff/include/model.toml"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# Datasheet rows: the specification's row, the characteristic and its condition
+ROWS = [
+    ("function", "Mean output", "no load"),
+    ("function", "Mean output", "10 uA"),
+    ("vout_low", "Lowest output in regulation", "no load"),
+    ("vout_low", "Lowest output in regulation", "10 uA"),
+    ("vout_high", "Highest output in regulation", "no load"),
+    ("vout_high", "Highest output in regulation", "10 uA"),
+    ("vout_low_mismatch", "Lowest output, mean less 3 sigma of 10 mismatch samples", "10 uA"),
+    ("vout_high_mismatch", "Highest output, mean plus 3 sigma of 10 mismatch samples", "10 uA"),
+    ("ripple", "Ripple, peak to peak", "10 uA"),
+    ("wakeup", "Wake-up, PD release to output in band", "10 uA"),
+    ("ready_wakeup", "PD release to READY", "10 uA"),
+    ("ready_wakeup_vout", "Output when READY rises", "10 uA"),
+    ("efficiency", "Efficiency", "10 uA"),
+    ("iq", "Quiescent supply current", "no load"),
+    ("ipd", "Power-down supply current", "no load"),
+    ("startup", "Start-up, supply ramp with PD high to output in band", "10 uA"),
+    ("ready_startup", "Start-up to READY, RTL through d_cosim", "10 uA"),
+    ("ready_startup_vout", "Output when READY rises after start-up", "10 uA"),
+    ("model_wakeup", "Model wake-up time against the transistors", "10 uA"),
+]
+CONDITIONS = {"iload=0": "no load", "iload=0.0": "no load", "iload=1e-05": "10 uA"}
+
+
+def limits():
+    rows = {}
+    for path in LIMITS:
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    return f"at most {spec['max']:g}{unit}"
+
+
+def values(path):
+    # (row, corner, condition) -> the value judged; a mismatch row has one value
+    # a side of the mean, and the side its limit faces is kept
+    found = {}
+    specs = limits()
+    with open(path, newline="") as table:
+        for record in csv.DictReader(table):
+            words = re.split(r"[ ,]+", record["where"].strip())
+            corner = words[0]
+            condition = next((CONDITIONS[w] for w in words[1:] if w in CONDITIONS), "10 uA")
+            key = (record["row"], corner, condition)
+            value = float(record["value"])
+            if key in found:
+                spec = specs[record["row"]]
+                value = min(value, found[key]) if "min" in spec else max(value, found[key])
+            found[key] = value
+    return found
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: characteristics.py build/signoff/alfpump/spec/values.csv")
+    specs, found = limits(), values(sys.argv[1])
+    print("| Characteristic | Condition | Limit | tt | ss_cold | ff_hot |")
+    print("|---|---|---|---|---|---|")
+    for row, label, condition in ROWS:
+        if row not in specs:
+            sys.exit(f"no row {row} in the limits")
+        cells = [f"{found[(row, corner, condition)]:.4g}" if (row, corner, condition) in found else "" for corner in CORNERS]
+        if not any(cells):
+            sys.exit(f"no value for {row} at {condition}")
+        print(f"| {label} | {condition} | {limit_text(specs[row])} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main()
