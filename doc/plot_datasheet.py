@@ -24,7 +24,12 @@ def deck(load_ua):
     folder = WORK / f"load_{load_ua:g}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(DECK / "cells.spice", folder)
+    # The deck's netlist and the link to the compiled sequencer that d_cosim loads
+    for entry in DECK.iterdir():
+        if entry.is_symlink():
+            (folder / entry.name).symlink_to(entry.readlink())
+        elif entry.suffix == ".spice":
+            shutil.copy(entry, folder)
     text = (DECK / "run.sp").read_text()
 
     # The load is set on every .param line that names it, the bench's and signoff's

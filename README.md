@@ -10,9 +10,13 @@ Alfpump is a regulated charge-pump boost macro for the SKY130 process. It raises
  VREF --+-- 2.5 pF ------------------> StrongARM <--- FB --- divider 6:4, res_xhigh_po, MIM compensated <-- disconnect
                                                                                                                    |
   PD --> level shifter on VOUT --> divider disconnect, PD switch (VOUT to VDD) ------------------------------------+
+
+ gated clock GCLKB, HIGH, PD --> sequencer (reset synchroniser, both-edge sample, clock stop) --> READY
 ```
 
 Each transfer switch of the doubler sits in an n-well of its own. A small switch holds the well on VOUT, and in wake-up, until the first regulated decision, a 0.3 pF kick lifts the well ahead of its rising top plate, so that no junction forward-biases by more than about 0.3 V (`doc/notes/doubler-switched-wells.md`).
+
+A small wake-up sequencer in the kit's standard cells raises READY after the first high decision that follows a release of PD. It is clocked from the phase block's gated clock, so no edge reaches it in power-down, it samples the decision latch on both clock edges, and once READY is set an OR gate holds its clock high until PD. The RTL is `rtl/alfpump_sequencer.sv`. The whole-circuit `regulate` and `powerdown` benches hold its synthesised netlist at transistor level, so that its current counts, and `startup` runs the RTL through d_cosim.
 
 The circuit is hand-written SPICE on the kit's devices, one block a file in `cells/`. The top level `alfpump` only wires the blocks. The doubler, the clock drivers and the comparator are drawn by Magic scripts in `layout/`, and every row of `signoff/alfpump.toml` runs on their extracted netlists.
 
@@ -75,6 +79,9 @@ The pictures are made by `make plots` (`doc/plot_layout.py`, KLayout) from the G
 | `alfpump_cmp` | StrongARM comparator, NMOS input pair |
 | `alfpump_divider` | 6:4 res_xhigh_po divider with MIM compensation behind a pfet_g5v0d10v5 disconnect |
 | `alfpump_pdsw` | Level shifter on VOUT, PD switch from VOUT to VDD |
+| `alfpump_sequencer` | SystemVerilog (`rtl/`): two-flop reset synchroniser, falling-edge sample of HIGH, READY flop, OR-gate clock stop. Synthesised to sky130_fd_sc_hd by `make sequencer`, routed by the stock OpenROAD flow (`flow/`) |
+
+The real-number model `model/alfpump_model.sv` follows pulse skipping, load steps and wake-up, with its parameters taken from block simulations by the `model` bench (`doc/model.md`).
 
 ## Ports
 
@@ -86,6 +93,7 @@ The pictures are made by `make plots` (`doc/plot_layout.py`, KLayout) from the G
 | CLK | input | VDD logic | 10 MHz clock |
 | VREF | input | 1.2 V | Reference, high impedance, 2.5 pF on chip |
 | PD | input | VDD logic | Power-down, active high, asynchronous. Must be high while VDD ramps |
+| READY | output | VDD logic | High from the first regulated decision after PD release until PD rises |
 
 ## Use
 
