@@ -6,30 +6,50 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = [ROOT / "signoff/alfpump.limits.toml", ROOT / "signoff/include/blocks.toml", ROOT / "signoff/include/model.toml"]
+LIMITS = [ROOT / "signoff/alfpump.limits.toml", ROOT / "signoff/alfpump.toml", ROOT / "signoff/include/blocks.toml",
+          ROOT / "signoff/include/model.toml"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
-# Datasheet rows: the specification's row, the characteristic and its condition
+# Datasheet rows: the specification's row, the characteristic, the condition
+# printed, and the load at which the run took it ("" where the row has no load point)
 ROWS = [
-    ("function", "Mean output", "no load"),
-    ("function", "Mean output", "10 uA"),
-    ("vout_low", "Lowest output in regulation", "no load"),
-    ("vout_low", "Lowest output in regulation", "10 uA"),
-    ("vout_high", "Highest output in regulation", "no load"),
-    ("vout_high", "Highest output in regulation", "10 uA"),
-    ("vout_low_mismatch", "Lowest output, mean less 3 sigma of 10 mismatch samples", "10 uA"),
-    ("vout_high_mismatch", "Highest output, mean plus 3 sigma of 10 mismatch samples", "10 uA"),
-    ("ripple", "Ripple, peak to peak", "10 uA"),
-    ("wakeup", "Wake-up, PD release to output in band", "10 uA"),
-    ("ready_wakeup", "PD release to READY", "10 uA"),
-    ("ready_wakeup_vout", "Output when READY rises", "10 uA"),
-    ("efficiency", "Efficiency", "10 uA"),
-    ("iq", "Quiescent supply current", "no load"),
-    ("ipd", "Power-down supply current", "no load"),
-    ("startup", "Start-up, supply ramp with PD high to output in band", "10 uA"),
-    ("ready_startup", "Start-up to READY, RTL through d_cosim", "10 uA"),
-    ("ready_startup_vout", "Output when READY rises after start-up", "10 uA"),
-    ("model_wakeup", "Model wake-up time against the transistors", "10 uA"),
+    ("function", "Mean output", "no load", "no load"),
+    ("function", "Mean output", "10 uA", "10 uA"),
+    ("vout_low", "Lowest output in regulation", "no load", "no load"),
+    ("vout_low", "Lowest output in regulation", "10 uA", "10 uA"),
+    ("vout_high", "Highest output in regulation", "no load", "no load"),
+    ("vout_high", "Highest output in regulation", "10 uA", "10 uA"),
+    ("vout_low_mismatch", "Lowest output, mean less 3 sigma of 10 mismatch samples", "10 uA", "10 uA"),
+    ("vout_high_mismatch", "Highest output, mean plus 3 sigma of 10 mismatch samples", "10 uA", "10 uA"),
+    ("ripple", "Ripple, peak to peak", "10 uA", "10 uA"),
+    ("wakeup", "Wake-up, PD release to output in band", "10 uA", "10 uA"),
+    ("ready_wakeup", "PD release to READY", "no load", "no load"),
+    ("ready_wakeup", "PD release to READY", "10 uA", "10 uA"),
+    ("ready_wakeup_vout", "Output when READY rises", "no load", "no load"),
+    ("ready_wakeup_vout", "Output when READY rises", "10 uA", "10 uA"),
+    ("efficiency", "Efficiency", "10 uA", "10 uA"),
+    ("iq", "Quiescent supply current", "no load", "no load"),
+    ("ipd", "Power-down supply current", "no load", ""),
+    ("startup", "Start-up, supply ramp with PD high to output in band", "10 uA", ""),
+    ("ready_startup", "Start-up to READY, RTL through d_cosim", "10 uA", ""),
+    ("ready_startup_vout", "Output when READY rises after start-up", "10 uA", ""),
+    ("model_wakeup", "Model wake-up time against the transistors", "10 uA", ""),
+]
+
+# The project's own rows that the README shows beside them
+PROJECT_ROWS = [
+    ("doubler_strength", "Pump strength at 3.0 V, drawn doubler alone", "", ""),
+    ("doubler_strength_high_threshold", "Pump strength at 3.055 V, drawn doubler alone", "", ""),
+    ("doubler_junction", "Junction bias in regulation", "", ""),
+    ("doubler_junction_wake", "Junction bias in wake-up from VOUT = VDD", "", ""),
+    ("doubler_junction_ramp", "Junction bias through the supply ramp and wake-up", "", ""),
+    ("cmp_delay", "Comparator delay at 1 mV, drawn comparator", "", ""),
+    ("model_threshold", "Model threshold through the divider and comparator", "", ""),
+    ("sequencer_bench", "Sequencer bench, failed checks", "", ""),
+    ("sequencer_reset", "Sequencer reset test, unknown outputs", "", ""),
+    ("flow_setup", "Sequencer setup slack, slow and fast", "", ""),
+    ("flow_hold", "Sequencer hold slack, slow and fast", "", ""),
+    ("flow_violations", "Sequencer routing, DRC, antenna and open violations", "", ""),
 ]
 CONDITIONS = {"iload=0": "no load", "iload=0.0": "no load", "iload=1e-05": "10 uA"}
 
@@ -51,6 +71,13 @@ def limit_text(spec):
     return f"at most {spec['max']:g}{unit}"
 
 
+def number(value, spec):
+    # Counts print whole, and other figures with four significant digits
+    if value.is_integer() and not spec.get("unit"):
+        return str(int(value))
+    return f"{value:#.4g}".rstrip(".")
+
+
 def values(path):
     # (row, corner, condition) -> the value judged; a mismatch row has one value
     # a side of the mean, and the side its limit faces is kept
@@ -60,7 +87,7 @@ def values(path):
         for record in csv.DictReader(table):
             words = re.split(r"[ ,]+", record["where"].strip())
             corner = words[0]
-            condition = next((CONDITIONS[w] for w in words[1:] if w in CONDITIONS), "10 uA")
+            condition = next((CONDITIONS[w] for w in words[1:] if w in CONDITIONS), "")
             key = (record["row"], corner, condition)
             value = float(record["value"])
             if key in found:
@@ -71,17 +98,18 @@ def values(path):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: characteristics.py build/signoff/alfpump/spec/values.csv")
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["project"]):
+        sys.exit("usage: characteristics.py build/signoff/alfpump/spec/values.csv [project]")
     specs, found = limits(), values(sys.argv[1])
+    rows = PROJECT_ROWS if sys.argv[2:] == ["project"] else ROWS
     print("| Characteristic | Condition | Limit | tt | ss_cold | ff_hot |")
     print("|---|---|---|---|---|---|")
-    for row, label, condition in ROWS:
+    for row, label, condition, load in rows:
         if row not in specs:
             sys.exit(f"no row {row} in the limits")
-        cells = [f"{found[(row, corner, condition)]:.4g}" if (row, corner, condition) in found else "" for corner in CORNERS]
+        cells = [number(found[(row, corner, load)], specs[row]) if (row, corner, load) in found else "" for corner in CORNERS]
         if not any(cells):
-            sys.exit(f"no value for {row} at {condition}")
+            sys.exit(f"no value for {row} at {load or 'its corners'}")
         print(f"| {label} | {condition} | {limit_text(specs[row])} | " + " | ".join(cells) + " |")
 
 

@@ -22,37 +22,56 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider and power-down switch with junction areas and estimated wire loads, with 100 pF of cap_mim_m3_1 on VOUT. They come from two clean-clone runs of `.ci/run` with an empty HOME. The 10 uA, mismatch, power-down, start-up and junction figures are from the run on commit cca1ec1. In that run the three no-load regulate runs passed the 30-minute limit of one simulation and gave no figures, so its verdict for `signoff/alfpump.toml` was SIGNOFF FAIL, and the limit is now 60 minutes. The no-load figures are from the run on commit a2f1079, whose circuit is the same. That run's verdict was SIGNOFF FAIL too, because of three rows since mended or listed (a false operating point in the divider at ff_hot, a double toggle in the phase bench, the comparator's offset with mismatch). The whole CI has not yet run on the commit that raised the limit.
+Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. All of them come from the clean-clone run of `.ci/run` with an empty HOME on commit e11259a. The tables are written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Mean output, 10 uA | 2.85 to 3.15 V | 3.009 | 3.002 | 3.017 | regulate |
-| Mean output, no load | 2.85 to 3.15 V | 3.012 | 3.015 | 3.021 | regulate |
-| Lowest output, 0 to 10 uA | at least 2.85 V | 2.993 | 2.989 | 2.992 | regulate |
-| Highest output, 0 to 10 uA | at most 3.15 V | 3.025 | 3.022 | 3.041 | regulate |
-| Lowest output, mean less 3 sigma of 10 mismatch samples, 10 uA | at least 2.85 V | | 3.046 | | regulate |
-| Highest output, mean plus 3 sigma of 10 mismatch samples, 10 uA | at most 3.15 V | | | 3.084 | regulate |
-| Ripple, 10 uA | at most 60 mV | 30.6 | 22.2 | 48.3 | regulate |
-| Wake-up, PD release to output in band, 10 uA | at most 25 us | 1.61 | 3.76 | 0.91 | regulate |
-| Efficiency, 10 uA | at least 50% (65% stretch at tt) | 66.9 | 66.8 | 60.0 | regulate |
-| Quiescent current, no load | at most 4 uA (2 uA stretch) | 3.26 | | | regulate |
-| Power-down current | at most 200 nA at ff_hot | | | 64 | powerdown |
-| Start-up, supply ramp with PD high to output in band, 10 uA | at most 25 us | 1.62 | 3.71 | 0.96 | startup |
-| Junction bias in regulation (project row) | at most 400 mV | 141 | 131 | 234 | doubler |
-| Junction bias in wake-up from VOUT = VDD (project row) | at most 400 mV | 232 | 247 | 238 | doubler |
-| Junction bias through the supply ramp and wake-up (project row) | at most 400 mV | 241 | 279 | 241 | startup |
-| Pump strength, drawn doubler alone (project row) | at least 12 uA | 57.4 | 21.7 | 84.6 | doubler |
-| Rising plate ahead of falling plate, drawn drivers (project row) | -3 to 0.3 ns | 0.019 | -0.141 | 0.004 | clkdrv |
-| Comparator delay at 1 mV, drawn comparator (project row) | at most 3 ns | 1.06 | 1.50 | 0.83 | cmp |
+| Mean output | no load | 2.85 to 3.15 V | 3.012 | 3.018 | 3.020 |
+| Mean output | 10 uA | 2.85 to 3.15 V | 3.010 | 3.007 | 3.018 |
+| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.010 | 2.998 |
+| Lowest output in regulation | 10 uA | at least 2.85 V | 2.994 | 2.993 | 2.994 |
+| Highest output in regulation | no load | at most 3.15 V | 3.025 | 3.025 | 3.041 |
+| Highest output in regulation | 10 uA | at most 3.15 V | 3.024 | 3.013 | 3.040 |
+| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.932 |  |
+| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.090 |
+| Ripple, peak to peak | 10 uA | at most 60 mV | 29.64 | 19.74 | 46.05 |
+| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.612 | 3.765 | 0.9150 |
+| PD release to READY | no load | at most 25 us | 1.751 | 3.652 | 1.051 |
+| PD release to READY | 10 uA | at most 25 us | 2.051 | 4.852 | 1.251 |
+| Output when READY rises | no load | 2.85 to 3.15 V | 3.026 | 3.004 | 3.006 |
+| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.013 | 3.000 | 3.025 |
+| Efficiency | 10 uA | at least 50 % | 66.45 | 65.77 | 59.57 |
+| Quiescent supply current | no load | at most 4 uA | 3.389 |  |  |
+| Power-down supply current | no load | at most 200 nA |  |  | 65.04 |
+| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.616 | 3.714 | 0.9585 |
+| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 2.052 | 4.752 | 1.252 |
+| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.006 | 3.000 | 3.011 |
+| Model wake-up time against the transistors | 10 uA | at most 15 % | 3.274 |  |  |
 
-Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C. The bench clock comes through 200 ohm with 1 ns edges and the reference through 10 kohm.
+Project rows:
 
-The stretch efficiency of 65% at tt is met (66.9%), and the stretch quiescent current of 2 uA is not (3.26 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio is 0.3980 to 0.4027 at 3 sigma, inside 0.397 to 0.403. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic, and the planted layout fault (half the input pair wired to the wrong input) is caught by LVS.
+| Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Pump strength at 3.0 V, drawn doubler alone |  | at least 12 uA | 57.31 | 21.46 | 84.61 |
+| Pump strength at 3.055 V, drawn doubler alone |  | at least 10.5 uA | 51.24 | 14.35 | 79.29 |
+| Junction bias in regulation |  | at most 400 mV | 141.2 | 130.8 | 233.6 |
+| Junction bias in wake-up from VOUT = VDD |  | at most 400 mV | 232.0 | 247.2 | 238.2 |
+| Junction bias through the supply ramp and wake-up |  | at most 400 mV | 240.9 | 279.4 | 240.5 |
+| Comparator delay at 1 mV, drawn comparator |  | at most 3 ns | 1.058 | 1.487 | 0.8255 |
+| Model threshold through the divider and comparator |  | 2.9875 to 3.0125 V | 2.998 |  |  |
+| Sequencer bench, failed checks |  | at most 0 | 0 |  |  |
+| Sequencer reset test, unknown outputs |  | at most 0 | 0 |  |  |
+| Sequencer setup slack, slow and fast |  | at least 0 ns | 34.07 |  |  |
+| Sequencer hold slack, slow and fast |  | at least 0 ns | 0.1630 |  |  |
+| Sequencer routing, DRC, antenna and open violations |  | at most 0 | 0 |  |  |
+
+Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C. The bench clock comes through 200 ohm with 1 ns edges and the reference through 10 kohm. The datasheet (`doc/datasheet.md`) carries the same figures with the curves.
+
+The stretch efficiency of 65% at tt is met (66.4%), and the stretch quiescent current of 2 uA is not (3.39 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.397 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), and a sequencer that samples HIGH on rising edges only (its bench).
 
 Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 229 fF beside each 5 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, so the extracted strength figures read about 5% high (`doc/notes/layout-doubler-mim-overlap.md`).
 
-Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the comparator and phase logic spend more charge than their budgets, the pump misses its strength with a threshold 3 sigma high at two crossings of the ranges, the transfers outlast 25 ns at 1.98 V, the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand, and the real-number model, the wake-up sequencer and its flow are not built yet. The kick runs only until the first regulated decision, so a VOUT pulled far below 2.4 V afterwards, by a load well beyond the specified 10 uA, would again forward-bias the junctions until the next power-down.
-
+Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the comparator and phase logic spend more charge than their budgets, the pump misses its strength with a threshold 3 sigma high at two crossings of the ranges, so that at slow and cold with low MIM READY does not come above 8.4 uA in the model's load sweep, the transfers outlast 25 ns at 1.98 V, the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand, and CI takes longer than 30 minutes. The kick runs only until the first regulated decision, so a VOUT pulled far below 2.4 V afterwards, by a load well beyond the specified 10 uA, would again forward-bias the junctions until the next power-down.
 ## Layout
 
 | Cell | Size | Drawn | Configuration |
@@ -97,13 +116,21 @@ The real-number model `model/alfpump_model.sv` follows pulse skipping, load step
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Magic and the SKY130 kit (sky130A under `$PDK_ROOT`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Magic, Icarus Verilog, Yosys, the stock OpenROAD flow (under `$FLOW_HOME`) and the SKY130 kit (sky130A under `$PDK_ROOT`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine:
 
-    make figures    # the drawn blocks, then the whole circuit at typical, 10 uA and no load, each row at its own load
-    make test       # known-answer runs of the measurements, the drawn blocks, then every configuration in signoff/, whole (what .ci/run calls)
+    make figures    # the drawn blocks and the sequencer, then the whole circuit at typical, 10 uA and no load, each row at its own load
+    make test       # known-answer runs of the measurements, the drawn blocks and the sequencer, then every configuration in signoff/, whole (what .ci/run calls)
 
-One bench at one corner: `make bench-doubler CORNER=ff_hot` (benches: regulate, powerdown, startup, doubler, clkdrv, cmp, phase, divider, pdsw). `make layout` builds the GDS into `build/gds/`, `make crossings` runs the block benches at the crossings of the ranges (`doc/crossings.md`), and `make plots` redraws the layout pictures.
+| Target | Runs |
+|---|---|
+| `make bench-doubler CORNER=ff_hot` | One bench at one corner (regulate, powerdown, startup, doubler, clkdrv, cmp, phase, divider, pdsw) |
+| `make layout`, `make plots` | The GDS of the drawn blocks into `build/gds/`, and their pictures |
+| `make sequencer` | The sequencer's synthesised netlist and its Icarus build for d_cosim, from the RTL |
+| `make sequencer-bench`, `make flow` | The sequencer's bench and reset test, and its run through the stock OpenROAD flow |
+| `make crossings` | The block benches at the crossings of the ranges (`doc/crossings.md`) |
+| `make model-params`, `make model-sweep`, `make model-duty` | The model's parameters at one corner, its load sweep and its duty-cycled runs (`doc/model.md`) |
+| `make datasheet-plots` | The datasheet's curves (`doc/plot_datasheet.py`, which installs matplotlib into `build/venv`) |
 
-The two clean-clone runs of `.ci/run` took about 71 minutes (commit a2f1079) and 64 minutes (commit cca1ec1) on 8 cores, against an aim of 30 minutes. Nearly all of it is the 26 whole-circuit regulate runs with the drawn blocks extracted, 8 to 15 minutes of one core at 10 uA and 25 to over 30 at no load.
+The clean-clone run of `.ci/run` on commit e11259a, with an empty HOME, took 3411 s (57 minutes) on 8 cores, against an aim of 30 minutes, and ended with exit 0: SIGNOFF PASS for the three drawn blocks and SIGNOFF OPEN for `signoff/alfpump.toml` and `signoff/alfpump_crossing_rows.toml`, where only listed rows fail. Most of the time goes to the 26 whole-circuit regulate runs: at 10 uA each took 9.5 to 16 minutes of wall time on its core, and at no load about 32, with the drawn blocks extracted and the sequencer's netlist at transistor level (`doc/notes/regulate-run-time.md`, `doc/notes/regulate-sequencer-cost.md`).

@@ -86,7 +86,7 @@ The measurements live in `benches/model_pump.inc`, `model_phase.inc` and `model_
 
 ## Results at typical
 
-Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the working tree with the sequencer split in progress. The run took 1 min 52 s of wall time and 2 min 52 s of CPU.
+Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the working tree with the sequencer split in progress. The run took 1 min 52 s of wall time and 2 min 52 s of CPU. A second run on the tree of commit ad60dc5, with the sequencer in the whole circuit, gave the same figures.
 
 | Figure | Value |
 |---|---|
@@ -104,7 +104,7 @@ Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the working tr
 
 The model reaches 2.85 V one transfer later than the transistors. Against the rail steps of the transistor wake-up, its charge per transfer is up to 2% low from 1.8 to 2.7 V and up to 5% high between 2.75 and 2.85 V, where the knee of the precharge is softer in the transistors than in the model. The modelled no-load supply current of 3.26 uA is the phase logic (1.78 uA), the comparator (0.94 uA), the divider's current taken twice from VDD (0.51 uA) and the toggles' overhead.
 
-HIGH moves 1.9 to 2.3 ns after the clock edge at tt and 3.1 to 4.1 ns at ss_cold_lowrc, measured on the CLK pin. The window of 3 to 15 ns that the architecture gives the sequencer does not hold at tt.
+HIGH moves 1.9 to 2.3 ns after the clock edge at tt and 3.1 to 4.1 ns at ss_cold_lowrc, measured on the CLK pin. The window of 3 to 15 ns that the architecture gives the sequencer does not hold at tt, and at ff_hot the model bench measures 1.37 to 1.61 ns, so the sequencer's constraints take 1 ns as the minimum (`doc/notes/high-timing-window.md`).
 
 At ss_cold_lowrc the same bench (`signoff sim signoff/crossings/alfpump_model_corners.toml model --corner ss_cold_lowrc`, 2 min 23 s wall, 4 min 2 s CPU) gave 3.887 us for the transistors against 4.044 us for the model, an error of 4.0%, with a fit error of 3.8% at the high-supply point. The first run at that corner took the rail as 100 pF and gave 15.6%. The MIM rail is 89 pF there, and the model now takes the rail's capacitance from the deck.
 

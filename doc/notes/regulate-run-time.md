@@ -27,3 +27,5 @@ Fix: the stop time is 12 us at 10 uA and 32 us at no load. The window still star
 | ff_hot, no load | 32 us | 665 s | 3.021 V | 42.1 mV | | 14.2 us |
 
 The wall times of the CI rows were taken with eight runs on the eight cores, and ours with five to seven, so they compare only roughly. The peak-to-peak figures of a shorter window can only be smaller, by 3 mV at ss_cold here, against margins of 40 mV and more. A run at 10 uA still takes about 6.5 minutes of a core, against the 3 minutes that the plan allows, so CI time stays an open item.
+
+The sequencer's synthesised netlist came into the macro after these runs. In the clean-clone run on commit e11259a a regulate run took 9.5 to 16 minutes at 10 uA and about 32 at no load, and CI took 57 minutes (`regulate-sequencer-cost.md`).

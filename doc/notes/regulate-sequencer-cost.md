@@ -6,4 +6,4 @@ Cause: the sequencer is thirteen kit cells, four of them flops, and their transi
 
 We tried to keep the netlist only in the no-load runs, where the quiescent current is taken, and to run the RTL through d_cosim under load, with an `.if` on the load in the deck. ngspice then evaluates the parameters in the order of the deck, and the kit's resistor models, which name parameters that the corner files define after them, stop with "Undefined parameter". The deck cannot reorder the kit's files that signoff puts in front of it.
 
-Fix: none yet. Every regulate run holds the netlist, as the quiescent and power-down figures need, and CI time stays an open item.
+Fix: none yet. Every regulate run holds the netlist, as the quiescent and power-down figures need, and CI time stays an open item. The clean-clone run on commit e11259a took 57 minutes, with 9.5 to 16 minutes a regulate run at 10 uA and about 32 at no load.

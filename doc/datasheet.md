@@ -1,0 +1,128 @@
+# Alfpump datasheet
+
+Alfpump is a regulated charge-pump boost macro for SKY130. It raises a 1.62 to 1.98 V supply to a 3.0 V rail for the gates of analog multiplexer and sampling switches, with 0 to 10 uA of load on a 100 pF rail capacitor. A cross-coupled voltage doubler is regulated by pulse skipping: a StrongARM comparator compares 0.4 VOUT with the 1.2 V reference on both edges of the 10 MHz clock, and each low decision toggles the pump once. In regulation the macro draws a few microamps, and in power-down only leakage, while a PMOS switch holds VOUT at VDD. READY rises after the first regulated decision that follows a release of PD.
+
+![wake-up](datasheet_wakeup.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | Input supply |
+| VSS | ground | 0 V | Ground and substrate |
+| VOUT | output | 2.85 to 3.15 V | Regulated rail, 0 to 10 uA, 100 pF rail capacitor outside the macro |
+| CLK | input | VDD logic | 10 MHz clock, both edges used |
+| VREF | input | 1.2 V | Reference, high impedance, 2.5 pF on chip |
+| PD | input | VDD logic | Power-down, active high, asynchronous. Must be high while VDD ramps |
+| READY | output | VDD logic | High from the first regulated decision after PD release until PD rises |
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 10 | | MHz |
+| Clock source impedance, edge time | | 200, 1 | | ohm, ns |
+| Reference VREF | | 1.2 | | V |
+| Reference source impedance | | 10 | | kohm |
+| Load current on VOUT | 0 | | 10 | uA |
+| Rail capacitor on VOUT | | 100 | | pF |
+
+The figures below are taken with the clock through 200 ohm with 1 ns edges, the reference through 10 kohm, and 100 pF of cap_mim_m3_1 on VOUT.
+
+## Electrical characteristics
+
+Every figure below comes from a transistor-level run in ngspice, with the doubler, the clock drivers and the comparator extracted from their drawn layout (capacitance only) and the phase logic, divider, power-down switch and sequencer as schematics with junction areas and estimated wire loads. The sequencer is its synthesised netlist in the kit's cells, except in the start-up run, where its RTL runs in Icarus through d_cosim. The model row compares the real-number model with the transistors. Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C.
+
+The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit e11259a. A mismatch row gives the judged side of its 3 sigma band.
+
+| Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Mean output | no load | 2.85 to 3.15 V | 3.012 | 3.018 | 3.020 |
+| Mean output | 10 uA | 2.85 to 3.15 V | 3.010 | 3.007 | 3.018 |
+| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.010 | 2.998 |
+| Lowest output in regulation | 10 uA | at least 2.85 V | 2.994 | 2.993 | 2.994 |
+| Highest output in regulation | no load | at most 3.15 V | 3.025 | 3.025 | 3.041 |
+| Highest output in regulation | 10 uA | at most 3.15 V | 3.024 | 3.013 | 3.040 |
+| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.932 |  |
+| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.090 |
+| Ripple, peak to peak | 10 uA | at most 60 mV | 29.64 | 19.74 | 46.05 |
+| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.612 | 3.765 | 0.9150 |
+| PD release to READY | no load | at most 25 us | 1.751 | 3.652 | 1.051 |
+| PD release to READY | 10 uA | at most 25 us | 2.051 | 4.852 | 1.251 |
+| Output when READY rises | no load | 2.85 to 3.15 V | 3.026 | 3.004 | 3.006 |
+| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.013 | 3.000 | 3.025 |
+| Efficiency | 10 uA | at least 50 % | 66.45 | 65.77 | 59.57 |
+| Quiescent supply current | no load | at most 4 uA | 3.389 |  |  |
+| Power-down supply current | no load | at most 200 nA |  |  | 65.04 |
+| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.616 | 3.714 | 0.9585 |
+| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 2.052 | 4.752 | 1.252 |
+| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.006 | 3.000 | 3.011 |
+| Model wake-up time against the transistors | 10 uA | at most 15 % | 3.274 |  |  |
+
+The quiescent current at no load is 3.39 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
+
+## Curves
+
+![regulation](datasheet_regulation.png)
+
+![load](datasheet_load.png)
+
+The curves come from the tt regulate deck of signoff, with the extracted blocks, run again at six loads by `doc/plot_datasheet.py`. Efficiency is output power over input power between the first and last pump events of the window, and the supply current is the mean current from VDD over the same window.
+
+The runs behind the curves, by `doc/plot_datasheet.py` on the tree of commit e11259a, at tt:
+
+| Load | Wake-up | Mean output | Ripple | Efficiency | Supply current | READY after PD release |
+|---|---|---|---|---|---|---|
+| 0 | 1.411 us | 3.012 V | 27.0 mV | | 3.39 uA | 1.751 us |
+| 1.5 uA | 1.420 us | 3.014 V | 29.3 mV | 38.0% | 6.62 uA | 1.751 us |
+| 3 uA | 1.463 us | 3.013 V | 28.9 mV | 50.8% | 9.88 uA | 1.851 us |
+| 5 uA | 1.510 us | 3.012 V | 28.6 mV | 58.7% | 14.25 uA | 1.851 us |
+| 7.5 uA | 1.561 us | 3.011 V | 28.7 mV | 63.7% | 19.70 uA | 1.951 us |
+| 10 uA | 1.612 us | 3.010 V | 29.7 mV | 66.5% | 25.16 uA | 2.051 us |
+
+The no-load run lasts 32 us and the others 12 us, as in the regulate bench. The supply current above the load is about twice the load, as a doubler draws, plus the quiescent current, so the efficiency falls at light load.
+
+## Layout
+
+The doubler, the clock drivers and the comparator are drawn by Magic scripts from the kit's device generators. The phase logic, the divider, the power-down switch and the sequencer are not drawn yet, so the macro has no full layout and no abstract.
+
+| Cell | Size |
+|---|---|
+| `alfpump_doubler` | 111.2 x 78.0 um |
+| `alfpump_clkdrv` | 34.0 x 8.5 um |
+| `alfpump_cmp` | 7.6 x 9.6 um |
+
+![doubler](layout_doubler.png)
+
+## Wake-up and READY
+
+- PD blocks the clock at the first gate, resets the arming chain and the decision latch, opens the divider and turns on the switch that holds VOUT at VDD.
+- On PD release the arming chain absorbs a runt clock pulse, and the first decision comes on the second or third clock edge. Until the first high decision the pump runs at every edge, and a kick capacitor lifts each transfer switch's well ahead of its top plate.
+- The sequencer releases its reset through two flops on the gated clock and samples HIGH on both edges. The first high decision after that raises READY, and the sequencer then stops its own clock. PD clears READY at once.
+- READY rises when VOUT has first reached its threshold, so VOUT is inside its band when READY rises. READY is a wake-up flag and not a power-good monitor: a load that pulls VOUT down after READY does not clear it.
+
+## Integration rules
+
+- PD must be high while VDD ramps. The chip's own reset holds it there. With PD low during the ramp, the sequencer and the level shifter on VOUT start in an unknown state.
+- READY needs the clock. The pump, the comparator and the sequencer act only on CLK edges, so READY comes only once CLK runs.
+- Place the 100 pF rail capacitor close to VOUT. The ripple goes about inversely with it and the wake-up time in proportion. At ff_hot the ripple is 46 mV with 100 pF, so by that scaling it would pass 60 mV below about 77 pF.
+- Drive VREF from a source of at most about 10 kohm. The 2.5 pF on chip equals the capacitance on the feedback node, so a comparator kick stays common-mode. With 10 kohm the reference recovers from a kick with a 25 ns time constant, two time constants before the next decision, and a higher source impedance leaves more of the kick on it.
+- The load must stay within 10 uA. The wake-up kick runs only until the first regulated decision, so a load that later pulls VOUT below about 2.4 V would forward-bias the transfer switches' junctions until the next power-down.
+
+## Unmet and pending figures
+
+These figures of the project's own rows and records are not met, and stand in `signoff/pending` with their reasons:
+
+| Item | Figure | Target | Effect on a user |
+|---|---|---|---|
+| Pump strength at 3.055 V, slow and cold, low MIM (extracted doubler) | 10.0 uA, 9.51 uA with the wake-up kick on | 10.5 uA | With the threshold 3 sigma high, a load above 8.4 uA keeps VOUT under its threshold there, and READY does not come (model load sweep) |
+| Pump strength at 3.055 V, fast, 1.62 V, 85 C | 7.0 uA | 10.5 uA | The same, at that crossing of the ranges |
+| Transfer settling at 1.98 V | 113 mV at tt and -40 C, 45.5 mV at ff_hot with high R and C | 40 mV | The next decision can come before the transfer has ended, which can add a transfer |
+| Toggle overhead, fast, 1.62 V, 85 C | 0.62 pC | 0.54 pC | Lower efficiency at that crossing |
+| EV pulse with res_xhigh_po's temperature coefficient applied by hand | 5.9 ns at ff_hot, 11.5 ns at ss_cold | 6 to 10 ns | None seen in the whole-circuit runs, where ngspice drops the coefficient |
+| Comparator charge a decision | 52.0 fC | 40 fC budget | Quiescent current, which stays under its 4 uA limit |
+| Phase logic charge a clock edge | 76.3 fC | 55 fC budget | The same |
+| Comparator offset sigma, 10 mismatch samples | 6.9 mV | 6 mV | The output band with mismatch, which stays met |
+| Quiescent current (stretch) | 3.39 uA | 2 uA | |
