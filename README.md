@@ -72,6 +72,7 @@ The stretch efficiency of 65% at tt is met (66.4%), and the stretch quiescent cu
 Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 229 fF beside each 5 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, so the extracted strength figures read about 5% high (`doc/notes/layout-doubler-mim-overlap.md`).
 
 Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the comparator and phase logic spend more charge than their budgets, the pump misses its strength with a threshold 3 sigma high at two crossings of the ranges, so that at slow and cold with low MIM READY does not come above 8.4 uA in the model's load sweep, the transfers outlast 25 ns at 1.98 V, the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand, and CI takes longer than 30 minutes. The kick runs only until the first regulated decision, so a VOUT pulled far below 2.4 V afterwards, by a load well beyond the specified 10 uA, would again forward-bias the junctions until the next power-down.
+
 ## Layout
 
 | Cell | Size | Drawn | Configuration |
