@@ -28,10 +28,11 @@ XCL vcl 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 VIL vout vil 0
 ILOAD vil 0 {iload}
 
-* The comparator latch regenerates in under a nanosecond. Longer steps let it
-* jump state and gave wrong decisions, so the step is held to 0.4 ns.
-.options reltol=1e-4
-.tran 1n {tstop} 0 0.4n
+* trtol=0.7 holds the truncation error where reltol=1e-4 held it, while Newton
+* stops at reltol=1e-3. A looser bound, or a 2 ns step, lets the comparator latch
+* jump state in the sub-nanosecond start of its regeneration.
+.options reltol=1e-3 trtol=0.7
+.tran 1n {tstop} 0 1n
 .save v(vout) v(vdd) i(vdd) i(vil) v(pd) v(ready)
 
 * WAKE-UP, REGULATION AND POWER FIGURES

@@ -40,10 +40,11 @@ CHIGHPIN high 0 3.7f ; gate input and a flop's D
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 RLOAD vout 0 {3/max(iload, 1n)}
 
-* The comparator latch regenerates in under a nanosecond. Longer steps let it
-* jump state and gave wrong decisions, so the step is held to 0.4 ns.
-.options reltol=1e-4
-.tran 1n {tramp+27u} 0 0.4n
+* trtol=0.7 holds the truncation error where reltol=1e-4 held it, while Newton
+* stops at reltol=1e-3. A looser bound, or a 2 ns step, lets the comparator latch
+* jump state in the sub-nanosecond start of its regeneration.
+.options reltol=1e-3 trtol=0.7
+.tran 1n {tramp+27u} 0 1n
 .save v(vout) v(pd) v(vdd) v(ready) v(xdut.xpump.ta) v(xdut.xpump.tb) v(xdut.xpump.nwa) v(xdut.xpump.nwb) v(xdut.kickb)
 
 .control
