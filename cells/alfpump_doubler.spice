@@ -4,18 +4,21 @@
 * Isolated p-well and deep n-well both on VDD. The body is the source while a
 * switch conducts, so there is no body effect at 1.62 V, and a top plate that
 * dips under VDD forward-biases its drain towards VDD, where the channel sends charge anyway.
-XMNA TA TB VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4
-+ ad=3.0 as=4.5 pd=12.6 ps=18.9
-XMNB TB TA VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4
-+ ad=3.0 as=4.5 pd=12.6 ps=18.9
+* 16 um, because each switch's gate loads the opposite top plate. Slow and cold,
+* a top plate still comes within 1 mV of VDD 25 ns after its bottom plate falls.
+XMNA TA TB VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4
++ ad=2.4 as=3.6 pd=10.6 ps=15.9
+XMNB TB TA VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4
++ ad=2.4 as=3.6 pd=10.6 ps=15.9
 
 * TRANSFER SWITCHES
-* Gate drive is only VOUT - VDD in regulation, so 40 um for a transfer that
-* settles within 25 ns at every corner. Each sits in an n-well of its own.
-XMPA TA TB VOUT NWA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8
-+ ad=6.0 as=7.5 pd=26.4 ps=33.0
-XMPB TB TA VOUT NWB sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8
-+ ad=6.0 as=7.5 pd=26.4 ps=33.0
+* Gate drive is only VOUT - VDD in regulation, so 50 um for a transfer of the
+* 5.9 pF capacitors that settles within 25 ns at every corner. Each sits in an
+* n-well of its own.
+XMPA TA TB VOUT NWA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10
++ ad=7.5 as=9.0 pd=33.0 ps=39.6
+XMPB TB TA VOUT NWB sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10
++ ad=7.5 as=9.0 pd=33.0 ps=39.6
 
 * WELL SWITCHES
 * Each well sits on VOUT while its own bottom plate is low, and in regulation also
@@ -27,11 +30,13 @@ XCKA NWA KA sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF
 XCKB NWB KB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * FLYING CAPACITORS
-* 5 pF each: about 45 mV a transfer into 100 pF at 1.98 V, and 11 uA at
-* ss_cold with the threshold 3 sigma high and the MIM 10% low. Each is four
-* 24.83 um units, because the kit's generator stops at 30 um, and the four
-* hold the capacitance of one 49.85 um plate within 0.01%.
-XCA TA BA sky130_fd_pr__cap_mim_m3_1 w=24.83 l=24.83 m=4
-XCB TB BB sky130_fd_pr__cap_mim_m3_1 w=24.83 l=24.83 m=4
+* 5.9 pF each. At 1.62 V with the threshold 3 sigma high (3.055 V) a capacitor
+* has only 2 VDD - VOUT = 0.185 V of headroom, while its top plate's parasitics
+* lose their charge over VOUT - VDD, eight times that, so the current grows
+* faster than the capacitor. The size is set by that corner with the MIM low,
+* against the ripple at 1.98 V. Each is four 27 um units, because the kit's
+* generator stops at 30 um.
+XCA TA BA sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4
+XCB TB BB sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4
 
 .ends alfpump_doubler

@@ -105,15 +105,16 @@ corners are those of ``signoff/alfpump.toml``.
      - The pump cannot reach a threshold 3 sigma high at 1.62 V with low MIM,
        so READY never comes while every row passes.
      - serious
-     - Flying capacitors raised to 5 pF. With the threshold at 3.055 V the
-       pump gives 15.4 uA at ss_cold, and 11.2 uA with low MIM, against the
-       10.5 uA that the load and divider take.
+     - Flying capacitors raised to 5 pF, and later to 5.9 pF with 50 um
+       transfer switches and 16 um charge switches, once the extracted
+       doubler with the switched wells gave 10.0 uA with low MIM.
      - ``doubler_strength_high_threshold`` at every corner, and
        ``doubler_strength_lowcap`` at slow and cold with low MIM
-       (``signoff/alfpump_crossing_rows.toml``). On the extracted doubler with
-       the switched wells the low-MIM case gives 10.0 uA, and 9.51 uA with
-       the wake-up kick on, so it is open in ``signoff/pending``, and the
-       model's load sweep shows READY missing from 8.5 to 10 uA there.
+       (``signoff/alfpump_crossing_rows.toml``), which the extracted 5.9 pF
+       doubler meets at 12.77 uA. The model's load sweep there gives READY
+       at every load from 0 to 10 uA (``doc/model.md``). The larger
+       capacitors raise the ripple at ff_hot, where two of ten mismatch
+       samples pass 60 mV (listed in ``signoff/pending``).
    * - S2
      - In wake-up from VOUT = VDD the transfer switch junctions forward-bias
        by about 0.9 V, and silicon would lose that charge to the substrate
@@ -156,9 +157,9 @@ corners are those of ``signoff/alfpump.toml``.
      - The one-edge cases of ``sequencer_bench``; the planted fault
        ``sequencer_rising_edge_only``; the model's load sweep at slow and cold
        (``make model-sweep``, ``doc/model.md``), where the highs fell on one
-       edge at nine loads and READY came at each. At 8.5 to 10 uA with the
-       threshold 3 sigma high and low MIM READY does not come, because the
-       pump is too weak there (S1, listed in ``signoff/pending``)
+       edge at five loads and READY came at each. With the 5 pF doubler
+       READY did not come from 8.5 to 10 uA with the threshold 3 sigma high
+       and low MIM (S1). With 5.9 pF it comes at every load.
    * - V3
      - A well-to-plate switch gated by the other top plate turns on only a
        threshold over VOUT, so the junction still reaches 0.6 to 0.7 V on the

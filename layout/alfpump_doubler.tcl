@@ -57,25 +57,27 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Metal straps over the fingers of a switch centred at x, y. Finger stripes
+# Metal straps over the w um fingers of a switch centred at x, y. Finger stripes
 # sit 0.79 um apart, and the source stripes include both outer ones.
 # Sources are joined on metal2 over the upper half, drains over the lower
 # half, and the gates along the bottom contacts on metal1. Where the body is
 # the source, tied also joins the outer sources to the ring.
-proc straps {x y nf ring side tied} {
+proc straps {x y w nf ring side tied} {
     set half [expr {$nf * 0.395}]
+    set reach [expr {$w / 2.0 - 0.3}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x - $half + 0.79 * $k}]
         if {$k % 2} {
-            via1 [expr {$xs - 0.13}] [expr {$y - 2.2}] [expr {$xs + 0.13}] [expr {$y - 0.6}]
+            via1 [expr {$xs - 0.13}] [expr {$y - $reach}] [expr {$xs + 0.13}] [expr {$y - 0.6}]
         } else {
-            via1 [expr {$xs - 0.13}] [expr {$y + 0.6}] [expr {$xs + 0.13}] [expr {$y + 2.2}]
+            via1 [expr {$xs - 0.13}] [expr {$y + 0.6}] [expr {$xs + 0.13}] [expr {$y + $reach}]
         }
     }
     set outer [expr {$half + 0.32}]
-    rect metal2 [expr {$x - $outer}] [expr {$y + 0.5}] [expr {$x + $outer}] [expr {$y + 2.3}]
-    rect metal2 [expr {$x - $outer}] [expr {$y - 2.3}] [expr {$x + $outer}] [expr {$y - 0.5}]
-    rect metal1 [expr {$x - $half + 0.165}] [expr {$y - 3.0}] [expr {$x + $half - 0.165}] [expr {$y - 2.67}]
+    rect metal2 [expr {$x - $outer}] [expr {$y + 0.5}] [expr {$x + $outer}] [expr {$y + $reach + 0.1}]
+    rect metal2 [expr {$x - $outer}] [expr {$y - $reach - 0.1}] [expr {$x + $outer}] [expr {$y - 0.5}]
+    set gate [expr {$y - $w / 2.0}]
+    rect metal1 [expr {$x - $half + 0.165}] [expr {$gate - 0.5}] [expr {$x + $half - 0.165}] [expr {$gate - 0.17}]
 
     # outer sources to the body ring
     if {$tied} {
@@ -89,12 +91,12 @@ proc straps {x y nf ring side tied} {
 
     # drain pad
     set inner [expr {$half - 0.1}]
-    via2 [expr {$x + $side * 0.25}] [expr {$y - 2.15}] [expr {$x + $side * $inner}] [expr {$y - 0.65}]
-    via3 [expr {$x - $side * 0.25}] [expr {$y - 2.15}] [expr {$x - $side * $inner}] [expr {$y - 0.65}]
-    rect metal3 [expr {$x - $half}] [expr {$y - 2.25}] [expr {$x + $half}] [expr {$y - 0.55}]
+    via2 [expr {$x + $side * 0.25}] [expr {$y - $reach + 0.05}] [expr {$x + $side * $inner}] [expr {$y - 0.65}]
+    via3 [expr {$x - $side * 0.25}] [expr {$y - $reach + 0.05}] [expr {$x - $side * $inner}] [expr {$y - 0.65}]
+    rect metal3 [expr {$x - $half}] [expr {$y - $reach - 0.05}] [expr {$x + $half}] [expr {$y - 0.55}]
 
     # source pad
-    via2 [expr {$x - $inner}] [expr {$y + 0.65}] [expr {$x + $inner}] [expr {$y + 2.15}]
+    via2 [expr {$x - $inner}] [expr {$y + 0.65}] [expr {$x + $inner}] [expr {$y + $reach - 0.05}]
 }
 
 # CELL
@@ -103,27 +105,29 @@ load alfpump_doubler
 snap internal
 box 0 0 0 0
 
-set xn 2.8           ;# charge switches, either side of the axis
-set xp 16.5          ;# transfer switches
-set yd 66.5          ;# switch row
-set xc 28.29         ;# capacitor arrays
-set yc 28.43
-set ybus 55.26       ;# top-plate straps, 55.26 to 59.0
-set yta 55.7         ;# TA gate track
-set ytb 57.7         ;# TB gate track
-set top 78.0
-set rail 76.0
-set xw 21.395        ;# well switches, sharing the transfer switch ring side
-set yw 67.35         ;# on the ring contact pitch of the transfer switches
-set xk 31.0          ;# kick capacitors
-set xkick 24.5       ;# KA and KB feeds
+set unit 27.0                          ;# flying capacitor unit
+set xc [expr {$unit + 3.46}]           ;# capacitor arrays, 2 um apart on the axis
+set yc [expr {$unit + 3.6}]
+set ybus [expr {$yc + $unit + 2.0}]    ;# top-plate straps, 3.74 um high
+set yta [expr {$ybus + 0.44}]          ;# TA gate track
+set ytb [expr {$ybus + 2.44}]          ;# TB gate track
+set yd [expr {$ybus + 11.24}]          ;# switch row
+set yw [expr {$yd + 0.85}]             ;# on the ring contact pitch of the transfer switches
+set rail [expr {$yd + 9.5}]
+set top [expr {$yd + 11.5}]
+set xn 2.8                             ;# charge switches, either side of the axis
+set xp 17.29                           ;# transfer switches, n-well 4.97 um from the deep n-well
+set xw 22.975                          ;# well switches, sharing the transfer switch ring side
+set xk 32.58                           ;# kick capacitors
+set xkick 26.08                        ;# KA and KB feeds
+set xrail 22.0                         ;# VOUT and VSS rails
 
 # CAPACITORS
-# Each 5 pF capacitor is four 24.83 um units (the generator stops at 30 um),
+# Each 5.9 pF capacitor is four 27 um units (the generator stops at 30 um),
 # and CB is CA mirrored about the axis.
 
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCA w 24.83 l 24.83 nx 2 ny 2
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCA w $unit l $unit nx 2 ny 2
 set capcell [instance list celldef XCA]
 select cell XCA
 delete
@@ -134,32 +138,37 @@ getcell $capcell h child 0 0 parent ${xc}um ${yc}um
 identify XCB
 select clear
 
+# Edges of the generator's array, from its centre
+set plate [expr {$unit + 1.0}]         ;# bottom plates, top and bottom
+set outer [expr {$unit + 2.46}]        ;# bottom plates, sides
+set cover [expr {$unit + 2.065}]       ;# top-plate metal4, sides
+
 foreach s {-1 1} {
     set x [expr {$s * $xc}]
 
     # bottom plate to the edge
-    rect metal3 [expr {$x - 0.6}] [expr {$yc - 25.83}] [expr {$x + 0.6}] [expr {$yc + 25.83}]
-    rect metal3 [expr {$x - 27.29}] [expr {$yc - 0.6}] [expr {$x + 27.29}] [expr {$yc + 0.6}]
-    rect metal3 [expr {$x - 2.5}] 0 [expr {$x + 2.5}] [expr {$yc - 25.8}]
+    rect metal3 [expr {$x - 0.6}] [expr {$yc - $plate}] [expr {$x + 0.6}] [expr {$yc + $plate}]
+    rect metal3 [expr {$x - $outer}] [expr {$yc - 0.6}] [expr {$x + $outer}] [expr {$yc + 0.6}]
+    rect metal3 [expr {$x - 2.5}] 0 [expr {$x + 2.5}] [expr {$yc - $plate + 0.03}]
 
     # top plates into the strap
-    foreach {a b} {-26.895 -2.455 0.995 25.435} {
-        rect metal4 [expr {$x - $s * $a}] [expr {$yc + 26.0}] [expr {$x - $s * $b}] [expr {$ybus + 0.1}]
+    foreach {a b} [list [expr {-$cover}] -2.455 0.995 [expr {$unit + 0.605}]] {
+        rect metal4 [expr {$x - $s * $a}] [expr {$yc + $unit + 1.17}] [expr {$x - $s * $b}] [expr {$ybus + 0.1}]
     }
-    rect metal4 [expr {$x + $s * 26.895}] $ybus [expr {$s * 0.5}] 59.0
+    rect metal4 [expr {$x + $s * $cover}] $ybus [expr {$s * 0.5}] [expr {$ybus + 3.74}]
 }
 
 # SWITCHES
 
-device nfet XMNA [expr {-$xn}] $yd 5 4 2.25 3.465
-device nfet XMNB $xn $yd 5 4 2.25 3.465
-device pfet XMPA [expr {-$xp}] $yd 5 8 3.83 3.51
-device pfet XMPB $xp $yd 5 8 3.83 3.51
+device nfet XMNA [expr {-$xn}] $yd 4 4 2.25 2.965
+device nfet XMNB $xn $yd 4 4 2.25 2.965
+device pfet XMPA [expr {-$xp}] $yd 5 10 4.62 3.51
+device pfet XMPB $xp $yd 5 10 4.62 3.51
 
 # The transfer switches' sources stay off their rings, which carry the switched wells
 foreach s {-1 1} {
-    straps [expr {$s * $xn}] $yd 4 2.25 $s 1
-    straps [expr {$s * $xp}] $yd 8 3.83 $s 0
+    straps [expr {$s * $xn}] $yd 4 4 2.25 $s 1
+    straps [expr {$s * $xp}] $yd 5 10 4.62 $s 0
 }
 
 # DEEP N-WELL
@@ -215,15 +224,15 @@ foreach s {-1 1} {
     rect metal1 [expr {$x - 0.23}] [expr {$yg - 0.3}] [expr {$x + 0.23}] [expr {$yw - 0.8}]
     via1 [expr {$x - 0.13}] [expr {$yg - 0.2}] [expr {$x + 0.13}] [expr {$yg + 0.2}]
     via2 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$yg + 0.2}]
-    rect metal3 [expr {$x - 0.3}] 54.0 [expr {$x + 0.3}] [expr {$yg + 0.26}]
+    rect metal3 [expr {$x - 0.3}] [expr {$yc + $plate - 0.26}] [expr {$x + 0.3}] [expr {$yg + 0.26}]
 
     # kick feed under the flying capacitor to the bottom edge
     # The port stub ends 1.4 um below the flying capacitor, because a MIM plate
     # needs 1.2 um to unrelated metal3 (1.34 um in Magic's rules).
     set xf [expr {$s * $xkick}]
-    rect metal3 [expr {$xf - 0.5}] 59.4 [expr {$xf + 0.5}] 60.6
-    via2 [expr {$xf - 0.2}] 59.5 [expr {$xf + 0.2}] 59.9
-    rect metal2 [expr {$xf - 0.3}] 0.35 [expr {$xf + 0.3}] 59.9
+    rect metal3 [expr {$xf - 0.5}] [expr {$yd - 7.1}] [expr {$xf + 0.5}] [expr {$yd - 5.9}]
+    via2 [expr {$xf - 0.2}] [expr {$yd - 7.0}] [expr {$xf + 0.2}] [expr {$yd - 6.6}]
+    rect metal2 [expr {$xf - 0.3}] 0.35 [expr {$xf + 0.3}] [expr {$yd - 6.6}]
     via2 [expr {$xf - 0.2}] 0.35 [expr {$xf + 0.2}] 0.75
     rect metal3 [expr {$xf - 0.5}] 0 [expr {$xf + 0.5}] 1.2
 }
@@ -232,7 +241,7 @@ foreach s {-1 1} {
 # A grounded p+ ring around each transfer switch n-well, well switch included
 
 foreach s {-1 1} {
-    set inner [expr {$s * ($xp - 5.11)}]
+    set inner [expr {$s * ($xp - 5.9)}]
     set outer [expr {$s * ($xw + 1.065 + 1.28)}]
     tap_ring mvpsubdiff mvpsubdiffcont [expr {min($inner, $outer)}] [expr {$yd - 4.79}] \
         [expr {max($inner, $outer)}] [expr {$yd + 4.79}]
@@ -243,8 +252,8 @@ foreach s {-1 1} {
 # the opposite top plate from a metal2 track under the straps.
 
 foreach s {-1 1} {
-    foreach {x half} [list [expr {$s * $xn}] 1.58 [expr {$s * $xp}] 3.16] {
-        rect metal4 [expr {$x - $half}] 58.0 [expr {$x + $half}] [expr {$yd - 0.55}]
+    foreach {x half} [list [expr {$s * $xn}] 1.58 [expr {$s * $xp}] 3.95] {
+        rect metal4 [expr {$x - $half}] [expr {$ybus + 2.74}] [expr {$x + $half}] [expr {$yd - 0.55}]
     }
 }
 
@@ -258,15 +267,15 @@ foreach {x y} [list -6.0 $yta 4.4 $ytb] {
 }
 
 # gates down to the tracks
-foreach {x y} [list [expr {-$xn}] $ytb [expr {-$xp}] $ytb $xn $yta $xp $yta] {
-    rect metal1 [expr {$x - 0.25}] [expr {$y + 0.3}] [expr {$x + 0.25}] [expr {$yd - 2.8}]
+foreach {x y w} [list [expr {-$xn}] $ytb 4 [expr {-$xp}] $ytb 5 $xn $yta 4 $xp $yta 5] {
+    rect metal1 [expr {$x - 0.25}] [expr {$y + 0.3}] [expr {$x + 0.25}] [expr {$yd - $w / 2.0 - 0.3}]
     via1 [expr {$x - 0.2}] [expr {$y + 0.35}] [expr {$x + 0.2}] [expr {$y + 0.65}]
 }
 
 # SUPPLIES
 
 # VDD rail
-rect metal3 -8.0 [expr {$yd + 5.0}] 8.0 75.0
+rect metal3 -8.0 [expr {$yd + 5.0}] 8.0 [expr {$yd + 8.5}]
 foreach s {-1 1} {
     rect metal3 [expr {$s * $xn - 1.58}] [expr {$yd + 0.55}] [expr {$s * $xn + 1.58}] [expr {$yd + 5.0}]
 }
@@ -276,17 +285,17 @@ foreach x {-5.5 0 5.5} {
     via1 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
     via2 [expr {$x - 0.3}] [expr {$y - 0.14}] [expr {$x + 0.3}] [expr {$y + 0.14}]
 }
-via3 -1.5 72.5 1.5 74.5
-rect metal4 -2.0 72.0 2.0 $top
+via3 -1.5 [expr {$yd + 6.0}] 1.5 [expr {$yd + 8.0}]
+rect metal4 -2.0 [expr {$yd + 5.5}] 2.0 $top
 
 # VOUT rail
-rect metal3 -21.0 $rail 21.0 $top
+rect metal3 [expr {-$xrail}] $rail $xrail $top
 foreach s {-1 1} {
-    rect metal3 [expr {$s * $xp - 3.16}] [expr {$yd + 0.55}] [expr {$s * $xp + 3.16}] $rail
+    rect metal3 [expr {$s * $xp - 3.95}] [expr {$yd + 0.55}] [expr {$s * $xp + 3.95}] $rail
 }
 
 # VSS rail
-rect metal2 -21.0 $rail 21.0 $top
+rect metal2 [expr {-$xrail}] $rail $xrail $top
 foreach s {-1 1} {
     foreach dx {-4.0 4.0} {
         set x [expr {$s * $xp + $dx}]
@@ -301,8 +310,8 @@ foreach s {-1 1} {
 # BA, BB, KA and KB on the side facing the clock drivers
 
 port_label VDD metal4 -2.0 [expr {$top - 0.5}] 2.0 $top
-port_label VSS metal2 -21.0 [expr {$top - 0.5}] -19.0 $top
-port_label VOUT metal3 19.0 [expr {$top - 0.5}] 21.0 $top
+port_label VSS metal2 [expr {-$xrail}] [expr {$top - 0.5}] [expr {2.0 - $xrail}] $top
+port_label VOUT metal3 [expr {$xrail - 2.0}] [expr {$top - 0.5}] $xrail $top
 port_label BA metal3 [expr {-$xc - 2.5}] 0 [expr {-$xc + 2.5}] 0.5
 port_label BB metal3 [expr {$xc - 2.5}] 0 [expr {$xc + 2.5}] 0.5
 port_label KA metal3 [expr {-$xkick - 0.5}] 0 [expr {-$xkick + 0.5}] 0.5

@@ -7,12 +7,12 @@ module alfpump_model #(
     parameter real C_RAIL       = 100e-12,   // F, outside the macro
 
     // CHARGE PER TRANSFER
-    parameter real C_EFF        = 5.33e-12,  // F, flying capacitor as the headroom sees it
-    parameter real V_TN         = 0.925,     // V, charge switch threshold at VOUT = VDD
-    parameter real K_TN         = 0.061,     // threshold rise per volt of VOUT
-    parameter real V_DROP       = 0.073,     // V, lost across the switches and plate edges
-    parameter real TAU_TRANSFER = 8.5,       // ns
-    parameter real T_TOGGLE     = 9.8,       // ns, clock edge to start of transfer
+    parameter real C_EFF        = 6.19e-12,  // F, flying capacitor as the headroom sees it
+    parameter real V_TN         = 0.910,     // V, charge switch threshold at VOUT = VDD
+    parameter real K_TN         = 0.071,     // threshold rise per volt of VOUT
+    parameter real V_DROP       = 0.058,     // V, lost across the switches and plate edges
+    parameter real TAU_TRANSFER = 8.7,       // ns
+    parameter real T_TOGGLE     = 10.1,      // ns, clock edge to start of transfer
 
     // COMPARATOR AND DIVIDER
     parameter real RATIO        = 0.3999,
@@ -26,7 +26,7 @@ module alfpump_model #(
     // QUIESCENT CHARGE AND CURRENT
     parameter real Q_CMP        = 47e-15,    // C from VDD a decision
     parameter real Q_PHASE      = 89e-15,    // C from VDD a clock edge
-    parameter real Q_OVERHEAD   = 0.43e-12,  // C from VDD a toggle beyond twice the transfer
+    parameter real Q_OVERHEAD   = 0.46e-12,  // C from VDD a toggle beyond twice the transfer
     parameter real R_DIV        = 12.0e6,    // ohm, VOUT to ground
     parameter real I_LEAK       = 2.5e-9,    // A from VDD while running
     parameter real I_PD         = 64e-9,     // A from VDD in power-down

@@ -4,7 +4,7 @@ Alfpump is a regulated charge-pump boost macro for the SKY130 process. It raises
 
 ```
  CLK --> clock gate --> arming --> edge pulse EV --> decision latch --> phase toggle --> clock drivers --> doubler --> VOUT
-  PD --/  (first gate)   (2 flops)   (both edges)         ^     |                         ^        |   (2 x 5 pF MIM,   |
+  PD --/  (first gate)   (2 flops)   (both edges)         ^     |                         ^        |  (2 x 5.9 pF MIM,  |
                              |                            |     +--> KICK latch --------->+        +-> kick  switched  |
                              +--> ARMED (plates low until armed) ------------------------>+            wells)          |
  VREF --+-- 2.5 pF ------------------> StrongARM <--- FB --- divider 6:4, res_xhigh_po, MIM compensated <-- disconnect
@@ -69,15 +69,15 @@ Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff
 
 The stretch efficiency of 65% at tt is met (66.4%), and the stretch quiescent current of 2 uA is not (3.39 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.397 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), and a sequencer that samples HIGH on rising edges only (its bench).
 
-Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 229 fF beside each 5 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, so the extracted strength figures read about 5% high (`doc/notes/layout-doubler-mim-overlap.md`).
+Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 269 fF beside each 5.9 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, and in the present one a hand-corrected deck at slow and cold with low MIM gave 11.83 uA against 12.77 uA, so the extracted strength figures read 5 to 8% high (`doc/notes/layout-doubler-mim-overlap.md`).
 
-Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the comparator and phase logic spend more charge than their budgets, the pump misses its strength with a threshold 3 sigma high at two crossings of the ranges, so that at slow and cold with low MIM READY does not come above 8.4 uA in the model's load sweep, the transfers outlast 25 ns at 1.98 V, the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand, and CI takes longer than 30 minutes. The kick runs only until the first regulated decision, so a VOUT pulled far below 2.4 V afterwards, by a load well beyond the specified 10 uA, would again forward-bias the junctions until the next power-down.
+Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the comparator and phase logic spend more charge than their budgets, the pump misses its strength with a threshold 3 sigma high at fast and hot with a 1.62 V supply, two of ten mismatch samples pass the 60 mV ripple limit at ff_hot, the transfers outlast 25 ns at 1.98 V, the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand, and CI takes longer than 30 minutes. The kick runs only until the first regulated decision, so a VOUT pulled far below 2.4 V afterwards, by a load well beyond the specified 10 uA, would again forward-bias the junctions until the next power-down.
 
 ## Layout
 
 | Cell | Size | Drawn | Configuration |
 |---|---|---|---|
-| `alfpump_doubler` | 111.2 x 78.0 um | Two symmetric 2 x 2 arrays of 24.83 um MIM units, charge switches in an isolated p-well over deep n-well on VDD, each transfer switch and its well switch in an n-well of its own inside a grounded p+ ring, 12 um kick capacitors | `signoff/alfpump_doubler.toml` |
+| `alfpump_doubler` | 119.8 x 82.3 um | Two symmetric 2 x 2 arrays of 27 um MIM units, charge switches in an isolated p-well over deep n-well on VDD, each transfer switch and its well switch in an n-well of its own inside a grounded p+ ring, 12 um kick capacitors | `signoff/alfpump_doubler.toml` |
 | `alfpump_clkdrv` | 34.0 x 8.5 um | Phase split on the axis, two mirrored plate-driver legs with their kick gates | `signoff/alfpump_clkdrv.toml` |
 | `alfpump_cmp` | 7.6 x 9.6 um | Input pair in ABBA, latch and reset devices mirrored about the same axis | `signoff/alfpump_cmp.toml` |
 
@@ -93,7 +93,7 @@ The pictures are made by `make plots` (`doc/plot_layout.py`, KLayout) from the G
 
 | Cell | Contents |
 |---|---|
-| `alfpump_doubler` | Two 5 pF cap_mim_m3_1 flying capacitors, cross-coupled nfet_g5v0d10v5 charge switches (p-well and deep n-well on VDD), cross-coupled pfet_g5v0d10v5 transfer switches in switched n-wells, well switches and 0.3 pF kick capacitors |
+| `alfpump_doubler` | Two 5.9 pF cap_mim_m3_1 flying capacitors, cross-coupled nfet_g5v0d10v5 charge switches (p-well and deep n-well on VDD), cross-coupled pfet_g5v0d10v5 transfer switches in switched n-wells, well switches and 0.3 pF kick capacitors |
 | `alfpump_clkdrv` | Matched phase split, two plate drivers with about 5 ns plate edges whose predrivers hold the plates low until ARMED, and the kick gates |
 | `alfpump_phase` | Clock gate, two-flop arming chain, EV pulse on both clock edges, decision latch, phase toggle, KICK latch |
 | `alfpump_cmp` | StrongARM comparator, NMOS input pair |

@@ -90,7 +90,7 @@ The doubler, the clock drivers and the comparator are drawn by Magic scripts fro
 
 | Cell | Size |
 |---|---|
-| `alfpump_doubler` | 111.2 x 78.0 um |
+| `alfpump_doubler` | 119.8 x 82.3 um |
 | `alfpump_clkdrv` | 34.0 x 8.5 um |
 | `alfpump_cmp` | 7.6 x 9.6 um |
 
@@ -117,11 +117,11 @@ These figures of the project's own rows and records are not met, and stand in `s
 
 | Item | Figure | Target | Effect on a user |
 |---|---|---|---|
-| Pump strength at 3.055 V, slow and cold, low MIM (extracted doubler) | 10.0 uA, 9.51 uA with the wake-up kick on | 10.5 uA | With the threshold 3 sigma high, a load above 8.4 uA keeps VOUT under its threshold there, and READY does not come (model load sweep) |
-| Pump strength at 3.055 V, fast, 1.62 V, 85 C | 7.0 uA | 10.5 uA | The same, at that crossing of the ranges |
-| Transfer settling at 1.98 V | 113 mV at tt and -40 C, 45.5 mV at ff_hot with high R and C | 40 mV | The next decision can come before the transfer has ended, which can add a transfer |
-| Toggle overhead, fast, 1.62 V, 85 C | 0.62 pC | 0.54 pC | Lower efficiency at that crossing |
+| Pump strength at 3.055 V, fast, 1.62 V, 85 C | 9.43 uA | 10.5 uA | With the threshold 3 sigma high at that crossing of the ranges, a load near 10 uA can keep VOUT under its threshold, and READY would not come |
+| Transfer settling at 1.98 V | 108.9 mV at tt and -40 C, 45.3 mV at ff_hot with high R and C | 40 mV | The next decision can come before the transfer has ended, which can add a transfer |
+| Toggle overhead, fast, 1.62 V, 85 C | 0.658 pC | 0.54 pC | Lower efficiency at that crossing |
 | EV pulse with res_xhigh_po's temperature coefficient applied by hand | 5.9 ns at ff_hot, 11.5 ns at ss_cold | 6 to 10 ns | None seen in the whole-circuit runs, where ngspice drops the coefficient |
+| Ripple at ff_hot and 10 uA, 10 mismatch samples | 51.5 to 63.4 mV, two samples over 60 mV | 60 mV | A part whose threshold sits low in its spread can show more than 60 mV of ripple at ff_hot |
 | Comparator charge a decision | 52.0 fC | 40 fC budget | Quiescent current, which stays under its 4 uA limit |
 | Phase logic charge a clock edge | 76.3 fC | 55 fC budget | The same |
 | Comparator offset sigma, 10 mismatch samples | 6.9 mV | 6 mV | The output band with mismatch, which stays met |

@@ -52,22 +52,22 @@ The model's defaults are the typical values below. The bench writes each corner'
 |---|---|---|---|---|
 | VDD | Supply | 1.8 V | 1.62 V | Corner |
 | C_RAIL | Rail capacitor | 100.1 pF | 89.0 pF | MIM rail of the whole-circuit benches, charged by 1 uA |
-| C_EFF | Flying capacitance seen by the headroom | 5.33 pF | 5.22 pF | Charge at 2.9 and 3.1 V |
-| V_DROP | Headroom lost in the switches and plate edges | 73 mV | 97 mV | Charge at 2.9 V |
-| V_TN | Charge switch threshold at VOUT = VDD | 0.925 V | 1.107 V | Charge at 1.9 V |
-| K_TN | Threshold rise per volt of VOUT | 0.061 | 0.046 | Charge at 1.9 and 2.5 V |
-| TAU_TRANSFER | Transfer time constant | 8.49 ns | 8.36 ns | 50% and 90% of one transfer |
-| T_TOGGLE | Clock edge to start of transfer | 9.77 ns | 11.61 ns | Same transfer |
+| C_EFF | Flying capacitance seen by the headroom | 6.19 pF | 6.05 pF | Charge at 2.9 and 3.1 V |
+| V_DROP | Headroom lost in the switches and plate edges | 58 mV | 86 mV | Charge at 2.9 V |
+| V_TN | Charge switch threshold at VOUT = VDD | 0.910 V | 1.097 V | Charge at 1.9 V |
+| K_TN | Threshold rise per volt of VOUT | 0.071 | 0.053 | Charge at 1.9 and 2.5 V |
+| TAU_TRANSFER | Transfer time constant | 8.73 ns | 8.76 ns | 50% and 90% of one transfer |
+| T_TOGGLE | Clock edge to start of transfer | 10.10 ns | 11.85 ns | Same transfer |
 | RATIO | Divider ratio | 0.3999 | 0.3999 | FB over VOUT, resistor ratio |
 | OFFSET | Comparator offset at FB | -1.05 mV | -0.98 mV | Threshold ramp |
-| T_DECIDE | Clock edge to EV | 1.10 ns | 1.77 ns | Decision deck |
+| T_DECIDE | Clock edge to EV | 1.10 ns | 1.75 ns | Decision deck |
 | T_HIGH | Clock edge to HIGH, mean of both senses | 2.09 ns | 3.37 ns | Decision deck |
 | ARM_FALLS | Falling edges that arm the chain | 1 | 1 | First EV after PD release |
 | Q_CMP | Comparator charge a decision | 46.9 fC | 40.9 fC | High decisions, own supply |
-| Q_PHASE | Phase logic charge an edge | 89.0 fC | 72.6 fC | High decisions, own supply |
-| Q_OVERHEAD | Toggle charge beyond 2 q | 0.43 pC | 0.46 pC | Low decisions, stage supply |
+| Q_PHASE | Phase logic charge an edge | 89.3 fC | 72.6 fC | High decisions, own supply |
+| Q_OVERHEAD | Toggle charge beyond 2 q | 0.46 pC | 0.48 pC | Low decisions, stage supply |
 | R_DIV | Divider resistance | 12.0 Mohm | 10.2 Mohm | Divider current at 3.05 V |
-| I_LEAK | Drivers and doubler between toggles | 2.5 nA | 0.02 nA | High decisions, stage supply |
+| I_LEAK | Drivers and doubler between toggles | 2.5 nA | 0.04 nA | High decisions, stage supply |
 | I_PD | Power-down current | 64 nA | 64 nA | Not simulated here |
 
 I_PD is the power-down figure of the whole circuit at ff_hot (the README's results table), used as a bound at every corner. A 0.2 us power-down window after a run still carried over 1 uA of settling current from the stage supply, so a short transient cannot give the leakage itself.
@@ -86,27 +86,27 @@ The measurements live in `benches/model_pump.inc`, `model_phase.inc` and `model_
 
 ## Results at typical
 
-Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the working tree with the sequencer split in progress. The run took 1 min 52 s of wall time and 2 min 52 s of CPU. A second run on the tree of commit ad60dc5, with the sequencer in the whole circuit, gave the same figures.
+Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the tree with the 5.9 pF doubler. The figures of the 5 pF doubler are in brackets, from a run on the tree of commit ad60dc5.
 
 | Figure | Value |
 |---|---|
-| `wakeup_transistor_us` | 1.586 |
-| `wakeup_model_us` | 1.638 |
-| `wakeup_error_pct` (row `model_wakeup`, at most 15%) | 3.27 |
-| `threshold_v` (row `model_threshold`, 2.9875 to 3.0125 V) | 2.998 |
-| `q_transfer_1v9_pc`, `2v5`, `2v9`, `3v1` | 4.238, 4.044, 3.341, 2.276 |
-| `q_transfer_vddhigh_pc` (2.2 V, 1.98 V supply) | 5.131 |
-| `q_fit_error_pct` | 0.52 |
-| `q_transfer_2v95_pc` (decision deck) | 3.130 |
-| `cmp_delay_ns` at the threshold | 1.11 |
-| `high_fall_ns`, `high_rise_ns` | 1.90, 2.28 |
-| `iq_model_ua`, no load | 3.26 |
+| `wakeup_transistor_us` | 1.291 (1.586) |
+| `wakeup_model_us` | 1.345 (1.638) |
+| `wakeup_error_pct` (row `model_wakeup`, at most 15%) | 4.20 (3.27) |
+| `threshold_v` (row `model_threshold`, 2.9875 to 3.0125 V) | 2.998 (2.998) |
+| `q_transfer_1v9_pc`, `2v5`, `2v9`, `3v1` | 5.105, 4.842, 3.975, 2.737 (4.238, 4.044, 3.341, 2.276) |
+| `q_transfer_vddhigh_pc` (2.2 V, 1.98 V supply) | 6.163 (5.131) |
+| `q_fit_error_pct` | 0.05 (0.52) |
+| `q_transfer_2v95_pc` (decision deck) | 3.720 (3.130) |
+| `cmp_delay_ns` at the threshold | 1.08 (1.11) |
+| `high_fall_ns`, `high_rise_ns` | 1.90, 2.28 (1.90, 2.28) |
+| `iq_model_ua`, no load | 3.27 (3.26) |
 
-The model reaches 2.85 V one transfer later than the transistors. Against the rail steps of the transistor wake-up, its charge per transfer is up to 2% low from 1.8 to 2.7 V and up to 5% high between 2.75 and 2.85 V, where the knee of the precharge is softer in the transistors than in the model. The modelled no-load supply current of 3.26 uA is the phase logic (1.78 uA), the comparator (0.94 uA), the divider's current taken twice from VDD (0.51 uA) and the toggles' overhead.
+The model reaches 2.85 V 54 ns after the transistors. The modelled no-load supply current of 3.27 uA is the phase logic (1.79 uA at 20 million edges a second), the comparator (0.94 uA), the divider's current taken twice from VDD (0.51 uA) and the toggles' overhead.
 
-HIGH moves 1.9 to 2.3 ns after the clock edge at tt and 3.1 to 4.1 ns at ss_cold_lowrc, measured on the CLK pin. The window of 3 to 15 ns that the architecture gives the sequencer does not hold at tt, and at ff_hot the model bench measures 1.37 to 1.61 ns, so the sequencer's constraints take 1 ns as the minimum (`doc/notes/high-timing-window.md`).
+HIGH moves 1.9 to 2.3 ns after the clock edge at tt and 3.0 to 3.8 ns at ss_cold_lowrc, measured on the CLK pin. The window of 3 to 15 ns that the architecture gives the sequencer does not hold at tt, and at ff_hot the model bench measures 1.37 to 1.61 ns, so the sequencer's constraints take 1 ns as the minimum (`doc/notes/high-timing-window.md`).
 
-At ss_cold_lowrc the same bench (`signoff sim signoff/crossings/alfpump_model_corners.toml model --corner ss_cold_lowrc`, 2 min 23 s wall, 4 min 2 s CPU) gave 3.887 us for the transistors against 4.044 us for the model, an error of 4.0%, with a fit error of 3.8% at the high-supply point. The first run at that corner took the rail as 100 pF and gave 15.6%. The MIM rail is 89 pF there, and the model now takes the rail's capacitance from the deck.
+At ss_cold_lowrc the same bench (`signoff sim signoff/crossings/alfpump_model_corners.toml model --corner ss_cold_lowrc`, `make model-params`) gave 3.040 us for the transistors against 3.193 us for the model with the 5.9 pF doubler, an error of 5.0%, with a fit error of 3.1% at the high-supply point. With the 5 pF doubler it gave 3.887 us against 4.044 us, an error of 4.0%. The first run at that corner took the rail as 100 pF and gave 15.6%. The MIM rail is 89 pF there, and the model now takes the rail's capacitance from the deck.
 
 ## Load sweep at slow and cold
 
@@ -117,30 +117,24 @@ At ss_cold_lowrc the same bench (`signoff sim signoff/crossings/alfpump_model_co
         -o build/model/ss_cold_lowrc/sweep.vvp model/alfpump_model.sv rtl/alfpump_sequencer.sv benches/model_sweep.sv
     vvp -n build/model/ss_cold_lowrc/sweep.vvp
 
-The run took 42 s of CPU. It ends with `ready_missing = 16` and exits non-zero.
+With the 5.9 pF doubler (`make model-params model-sweep`) the run ends with `ready_missing = 0` and `one_edge_highs = 5`.
 
 | Threshold | Loads with READY | READY after PD release | Loads without READY |
 |---|---|---|---|
-| 2.945 V | 0 to 10 uA, all 101 | 3.4 to 4.7 us | none |
-| 3.055 V | 0 to 8.4 uA | 4.1 to 9.6 us | 8.5 to 10 uA |
+| 2.945 V | 0 to 10 uA, all 101 | 2.9 to 3.7 us | none |
+| 3.055 V | 0 to 10 uA, all 101 | 3.4 to 5.7 us | none |
 
-READY does not come at every load. With the threshold 3 sigma high the rail settles below 3.055 V above 8.4 uA, because the pump then delivers less than the load and the divider take. The decision deck runs the doubler with the well kick on, as it is from PD release to the first high decision. A scratch run of two held-output sites at 3.055 V at this corner, one with the kick on and one with it off, gave 9.51 uA and 10.02 uA. With the rail sharing each transfer and the divider's 0.3 uA, the kick-on figure leaves about 8.7 uA for the load. This is the strength that the pending row `doubler_strength_lowcap` misses, now seen at the sequencer's output.
+With the 5 pF doubler READY came at all 101 loads with the threshold low, and with the threshold high only up to 8.4 uA. Above that the rail settled below 3.055 V, because the pump delivered less than the load and the divider take. A scratch run of two held-output sites at 3.055 V gave 9.51 uA with the well kick on, as it is from PD release to the first high decision, which left about 8.7 uA for the load after the rail's share of each transfer and the divider's 0.3 uA. The 5.9 pF doubler gives 12.77 uA flat out there in the crossing row `doubler_strength_lowcap`.
 
 At some loads all high decisions after READY land on one edge, and a sequencer that sampled one edge alone would miss half of them or all. The sequencer samples both edges, and READY came at each of these loads.
 
 | Threshold | Load | Highs on rising edges | Highs on falling edges |
 |---|---|---|---|
-| 3.055 V | 4.1 uA | 201 | 0 |
-| 3.055 V | 6.4 uA | 0 | 96 |
-| 3.055 V | 7.5 uA | 46 | 0 |
-| 3.055 V | 7.9 uA | 0 | 29 |
-| 3.055 V | 8.0 uA | 0 | 25 |
-| 3.055 V | 8.3 uA | 11 | 0 |
-| 3.055 V | 8.4 uA | 0 | 6 |
-| 2.945 V | 9.6 uA | 0 | 203 |
-| 2.945 V | 9.7 uA | 0 | 203 |
-
-Between 7.0 and 7.4 uA the highs split about evenly between the edges in this model, so the one-edge pattern appears at 7.5 uA and not at 7.3 uA.
+| 3.055 V | 5.4 uA | 0 | 208 |
+| 3.055 V | 5.5 uA | 0 | 208 |
+| 3.055 V | 8.4 uA | 0 | 100 |
+| 3.055 V | 9.4 uA | 0 | 65 |
+| 3.055 V | 9.9 uA | 0 | 48 |
 
 ## Duty-cycled runs
 
@@ -152,18 +146,20 @@ Between 7.0 and 7.4 uA the highs split about evenly between the edges in this mo
 
 | Corner | Load | Threshold | READY after release | VOUT at READY | Lowest VOUT in use | Supply current | Net of return |
 |---|---|---|---|---|---|---|---|
-| ss_cold_lowrc | 10 uA | 3.055 V | none in 10 cycles | | | 1.437 uA | 1.311 uA |
-| ss_cold_lowrc | 10 uA | 2.945 V | 4.725 us every cycle | 2.9402 V | 2.9391 V | 1.285 uA | 1.167 uA |
-| ss_cold_lowrc | 1 uA | 3.055 V | 4.325 us every cycle | 3.0590 V | 3.0542 V | 0.440 uA | 0.312 uA |
-| ss_cold_lowrc | 1 uA | 2.945 V | 3.525 us every cycle | 2.9550 V | 2.9442 V | 0.407 uA | 0.289 uA |
-| tt | 10 uA | 3.055 V | 2.125 us every cycle | 3.0541 V | 3.0490 V | 0.634 uA | 0.507 uA |
-| tt | 10 uA | 2.945 V | 1.925 us every cycle | 2.9402 V | 2.9390 V | 0.608 uA | 0.492 uA |
+| ss_cold_lowrc | 10 uA | 3.055 V | 5.725 us every cycle | 3.0508 V | 3.0485 V | 0.818 uA | 0.690 uA |
+| ss_cold_lowrc | 10 uA | 2.945 V | 3.725 us every cycle | 2.9439 V | 2.9384 V | 0.744 uA | 0.625 uA |
+| ss_cold_lowrc | 1 uA | 3.055 V | 3.525 us every cycle | 3.0556 V | 3.0542 V | 0.428 uA | 0.301 uA |
+| ss_cold_lowrc | 1 uA | 2.945 V | 2.925 us every cycle | 2.9518 V | 2.9442 V | 0.397 uA | 0.279 uA |
+| tt | 10 uA | 3.055 V | 1.825 us every cycle | 3.0548 V | 3.0491 V | 0.622 uA | 0.496 uA |
+| tt | 10 uA | 2.945 V | 1.625 us every cycle | 2.9489 V | 2.9395 V | 0.596 uA | 0.480 uA |
 
-The tt rows used the parameter set of the tt bench run above (`-I build/signoff/alfpump.sim.model/spec/model/tt`). At 10 uA with the threshold high at ss_cold_lowrc every cycle failed, for the reason of the sweep, and each failed cycle stayed awake for 35 us, which raises both supply figures of that run. The cycles repeat exactly, since the model has no noise and each cycle starts from power-down at the same clock phase. I_PD contributes 64 nA to every figure.
+These runs used the parameters of the 5.9 pF doubler (`make model-duty MODEL_LOAD=10e-6` and `MODEL_LOAD=1e-6`). The tt rows used the parameter set of the tt bench run above (`make model-duty MODEL_CORNER=tt MODEL_PARAMS=build/signoff/alfpump.sim.model/spec/model/tt`). The cycles repeat exactly, since the model has no noise and each cycle starts from power-down at the same clock phase. I_PD contributes 64 nA to every figure.
+
+With the 5 pF doubler, at 10 uA with the threshold high at ss_cold_lowrc, every cycle failed for the reason of the sweep and stayed awake for 35 us, at 1.437 uA of supply current.
 
 ## Open points
 
-- The charge per transfer is taken with the well kick on, the wake-up condition. In regulation the kick is off, and at ss_cold_lowrc that gives about 5% more charge at 3.055 V, so the model is slightly pessimistic in regulation.
-- Between the knee and 2 VDD at ss_cold_lowrc the fit is a line through two points, and the high-supply point sits 3.8% off it.
+- The charge per transfer is taken with the well kick on, the wake-up condition. In regulation the kick is off, and at ss_cold_lowrc that gave about 5% more charge at 3.055 V with the 5 pF doubler, so the model is slightly pessimistic in regulation.
+- Between the knee and 2 VDD at ss_cold_lowrc the fit is a line through two points, and the high-supply point sits 3.1% off it.
 - I_PD is a bound, not a simulated figure at each corner.
 - Decisions have no noise and no mismatch. The 3 sigma thresholds stand in for the mismatch.

@@ -9,3 +9,5 @@ Effect: with the two capacitors removed by hand from a copy of the tt deck, the 
 Fix: none in the layout. Trimming the generator's metal4 to pull the figure down would only change resistance in silicon. We read the extracted doubler figures as about 5% optimistic in pump current.
 
 The kick capacitors have the same term, 13.6 fF from each well (NWA, NWB) to its kick node, or 4.5% of the 0.3 pF. With the two terms removed by hand from copies of the tt and ss_cold decks, the wake-up junction bias drops by about 1 mV, and the other doubler figures do not move. The signed-off wiring figure (751 fF) includes all four terms.
+
+With the 5.9 pF capacitors of 27 um units the term is 269 fF a capacitor. At ss_cold_lowrc and 3.055 V a copy of the crossing deck with it cut to 10 fF gave 11.83 uA against 12.77 uA, 7% less (`doubler-strength-lowcap.md`).
