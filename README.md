@@ -22,41 +22,41 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. All of them come from the clean-clone run of `.ci/run` with an empty HOME on commit e11259a. The tables are written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
+Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. All of them come from the clean-clone run of `.ci/run` with an empty HOME on commit e92ea1a. The tables are written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Mean output | no load | 2.85 to 3.15 V | 3.012 | 3.018 | 3.020 |
-| Mean output | 10 uA | 2.85 to 3.15 V | 3.010 | 3.007 | 3.018 |
-| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.010 | 2.998 |
-| Lowest output in regulation | 10 uA | at least 2.85 V | 2.994 | 2.993 | 2.994 |
-| Highest output in regulation | no load | at most 3.15 V | 3.025 | 3.025 | 3.041 |
-| Highest output in regulation | 10 uA | at most 3.15 V | 3.024 | 3.013 | 3.040 |
-| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.932 |  |
-| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.090 |
-| Ripple, peak to peak | 10 uA | at most 60 mV | 29.64 | 19.74 | 46.05 |
-| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.612 | 3.765 | 0.9150 |
-| PD release to READY | no load | at most 25 us | 1.751 | 3.652 | 1.051 |
-| PD release to READY | 10 uA | at most 25 us | 2.051 | 4.852 | 1.251 |
-| Output when READY rises | no load | 2.85 to 3.15 V | 3.026 | 3.004 | 3.006 |
-| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.013 | 3.000 | 3.025 |
-| Efficiency | 10 uA | at least 50 % | 66.45 | 65.77 | 59.57 |
-| Quiescent supply current | no load | at most 4 uA | 3.389 |  |  |
-| Power-down supply current | no load | at most 200 nA |  |  | 65.04 |
-| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.616 | 3.714 | 0.9585 |
-| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 2.052 | 4.752 | 1.252 |
-| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.006 | 3.000 | 3.011 |
-| Model wake-up time against the transistors | 10 uA | at most 15 % | 3.274 |  |  |
+| Mean output | no load | 2.85 to 3.15 V | 3.014 | 3.019 | 3.027 |
+| Mean output | 10 uA | 2.85 to 3.15 V | 3.013 | 3.006 | 3.021 |
+| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.012 | 2.998 |
+| Lowest output in regulation | 10 uA | at least 2.85 V | 2.995 | 2.991 | 2.993 |
+| Highest output in regulation | no load | at most 3.15 V | 3.031 | 3.026 | 3.048 |
+| Highest output in regulation | 10 uA | at most 3.15 V | 3.029 | 3.017 | 3.048 |
+| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.923 |  |
+| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.114 |
+| Ripple, peak to peak | 10 uA | at most 60 mV | 34.85 | 25.80 | 55.05 |
+| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.317 | 3.015 | 0.7652 |
+| PD release to READY | no load | at most 25 us | 1.551 | 3.152 | 0.9507 |
+| PD release to READY | 10 uA | at most 25 us | 1.651 | 3.852 | 1.051 |
+| Output when READY rises | no load | 2.85 to 3.15 V | 3.035 | 3.019 | 3.005 |
+| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.015 | 3.005 | 3.015 |
+| Efficiency | 10 uA | at least 50 % | 67.07 | 67.50 | 60.00 |
+| Quiescent supply current | no load | at most 4 uA | 3.427 |  |  |
+| Power-down supply current | no load | at most 200 nA |  |  | 64.74 |
+| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.361 | 3.016 | 0.8086 |
+| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 1.652 | 3.852 | 1.052 |
+| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.001 | 2.994 | 3.042 |
+| Model wake-up time against the transistors | 10 uA | at most 15 % | 4.198 |  |  |
 
 Project rows:
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Pump strength at 3.0 V, drawn doubler alone |  | at least 12 uA | 57.31 | 21.46 | 84.61 |
-| Pump strength at 3.055 V, drawn doubler alone |  | at least 10.5 uA | 51.24 | 14.35 | 79.29 |
-| Junction bias in regulation |  | at most 400 mV | 141.2 | 130.8 | 233.6 |
-| Junction bias in wake-up from VOUT = VDD |  | at most 400 mV | 232.0 | 247.2 | 238.2 |
-| Junction bias through the supply ramp and wake-up |  | at most 400 mV | 240.9 | 279.4 | 240.5 |
+| Pump strength at 3.0 V, drawn doubler alone |  | at least 12 uA | 68.23 | 26.06 | 100.4 |
+| Pump strength at 3.055 V, drawn doubler alone |  | at least 10.5 uA | 61.16 | 17.79 | 94.16 |
+| Junction bias in regulation |  | at most 400 mV | 174.6 | 130.7 | 295.2 |
+| Junction bias in wake-up from VOUT = VDD |  | at most 400 mV | 230.8 | 245.9 | 235.0 |
+| Junction bias through the supply ramp and wake-up |  | at most 400 mV | 239.8 | 278.2 | 239.3 |
 | Comparator delay at 1 mV, drawn comparator |  | at most 3 ns | 1.058 | 1.487 | 0.8255 |
 | Model threshold through the divider and comparator |  | 2.9875 to 3.0125 V | 2.998 |  |  |
 | Sequencer bench, failed checks |  | at most 0 | 0 |  |  |
@@ -67,7 +67,7 @@ Project rows:
 
 Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C. The bench clock comes through 200 ohm with 1 ns edges and the reference through 10 kohm. The datasheet (`doc/datasheet.md`) carries the same figures with the curves.
 
-The stretch efficiency of 65% at tt is met (66.4%), and the stretch quiescent current of 2 uA is not (3.39 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.397 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), and a sequencer that samples HIGH on rising edges only (its bench).
+The stretch efficiency of 65% at tt is met (67.1%), and the stretch quiescent current of 2 uA is not (3.43 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.397 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), and a sequencer that samples HIGH on rising edges only (its bench).
 
 Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 269 fF beside each 5.9 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, and in the present one a hand-corrected deck at slow and cold with low MIM gave 11.83 uA against 12.77 uA, so the extracted strength figures read 5 to 8% high (`doc/notes/layout-doubler-mim-overlap.md`).
 
@@ -134,4 +134,4 @@ On a fresh machine:
 | `make model-params`, `make model-sweep`, `make model-duty` | The model's parameters at one corner, its load sweep and its duty-cycled runs (`doc/model.md`) |
 | `make datasheet-plots` | The datasheet's curves (`doc/plot_datasheet.py`, which installs matplotlib into `build/venv`) |
 
-The clean-clone run of `.ci/run` on commit e11259a, with an empty HOME, took 3411 s (57 minutes) on 8 cores, against an aim of 30 minutes, and ended with exit 0: SIGNOFF PASS for the three drawn blocks and SIGNOFF OPEN for `signoff/alfpump.toml` and `signoff/alfpump_crossing_rows.toml`, where only listed rows fail. Most of the time goes to the 26 whole-circuit regulate runs: at 10 uA each took 9.5 to 16 minutes of wall time on its core, and at no load about 32, with the drawn blocks extracted and the sequencer's netlist at transistor level (`doc/notes/regulate-run-time.md`, `doc/notes/regulate-sequencer-cost.md`).
+The clean-clone run of `.ci/run` on commit e92ea1a, with an empty HOME, took 2918 s (49 minutes) on 8 cores, against an aim of 30 minutes, and ended with exit 0: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF OPEN for `signoff/alfpump.toml`, where only listed rows fail. Most of the time goes to the 26 whole-circuit regulate runs: with eight runs sharing the cores, each took 7.8 to 15.2 minutes at 10 uA and 27 to 29 minutes at no load, with the drawn blocks extracted and the sequencer's netlist at transistor level (`doc/notes/regulate-run-time.md`, `doc/notes/regulate-sequencer-cost.md`).

@@ -13,14 +13,14 @@ The configuration is `signoff/crossings/alfpump_crossings.toml`, which takes the
 
 ## Results
 
-Figures are those the benches print, and every row of the block that is not listed was met.
+Figures are those the benches print, and every row of the block that is not listed was met. The doubler rows are from the 5.9 pF doubler (`doc/notes/doubler-strength-lowcap.md`). The other blocks ran with the 5 pF doubler, and the start-up runs with the whole-circuit tolerances of that time (reltol=1e-4 and a 0.4 ns step). With the 5 pF doubler, ss_cold_lowrc gave 10.0 uA at 3.055 V and ff_hot_lowvdd 7.0 uA.
 
 | Block | Corner | Figures | Verdict |
 |---|---|---|---|
-| doubler | ss_cold_lowrc | strength 15.9 uA, 10.0 uA at 3.055 V, settle 5.9 mV, junction 132 mV, wake-up junction 241 mV, overhead 0.48 pC | misses `doubler_strength_high_threshold` (10.5 uA) |
-| doubler | ff_hot_lowvdd | strength 13.6 uA, 7.0 uA at 3.055 V, settle 2.1 mV, junction 119 mV, wake-up junction 189 mV, overhead 0.62 pC | misses `doubler_strength_high_threshold` and `doubler_overhead` (0.54 pC) |
-| doubler | ff_hot_highrc | strength 107 uA, settle 45.5 mV, junction 235 mV, wake-up junction 255 mV, overhead 0.44 pC | misses `doubler_settle` (40 mV) |
-| doubler | tt_cold_highvdd | strength 90 uA, settle 113 mV, junction 272 mV, wake-up junction 299 mV, overhead 0.41 pC | misses `doubler_settle` |
+| doubler | ss_cold_lowrc | strength 19.6 uA, 12.8 uA at 3.055 V, settle 6.6 mV, junction 132 mV, wake-up junction 239 mV, overhead 0.51 pC | met |
+| doubler | ff_hot_lowvdd | strength 17.0 uA, 9.4 uA at 3.055 V, settle 2.6 mV, junction 116 mV, wake-up junction 187 mV, overhead 0.66 pC | misses `doubler_strength_high_threshold` (10.5 uA) and `doubler_overhead` (0.54 pC) |
+| doubler | ff_hot_highrc | strength 126 uA, settle 45.3 mV, junction 297 mV, wake-up junction 247 mV, overhead 0.47 pC | misses `doubler_settle` (40 mV) |
+| doubler | tt_cold_highvdd | strength 107 uA, settle 108.9 mV, junction 257 mV, wake-up junction 297 mV, overhead 0.43 pC | misses `doubler_settle` |
 | comparator | ss_cold_lowrc | charge 44.4 fC, EV load 7.4 fC, delay 1.50 ns, offset -0.31 mV, kick 1.12 mV, reset 0.02 nA | charge over its 40 fC budget, as at tt |
 | comparator | ff_hot_lowvdd | charge 52.5 fC, EV load 7.9 fC, delay 1.13 ns, offset -1.06 mV, kick 1.40 mV, reset 5.4 nA | charge over budget |
 | comparator | ff_hot_highrc | charge 65.1 fC, EV load 9.8 fC, delay 0.83 ns, offset -0.39 mV, kick 1.02 mV, reset 7.4 nA | charge over budget |

@@ -35,33 +35,33 @@ The figures below are taken with the clock through 200 ohm with 1 ns edges, the 
 
 Every figure below comes from a transistor-level run in ngspice, with the doubler, the clock drivers and the comparator extracted from their drawn layout (capacitance only) and the phase logic, divider, power-down switch and sequencer as schematics with junction areas and estimated wire loads. The sequencer is its synthesised netlist in the kit's cells, except in the start-up run, where its RTL runs in Icarus through d_cosim. The model row compares the real-number model with the transistors. Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C.
 
-The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit e11259a. A mismatch row gives the judged side of its 3 sigma band.
+The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit e92ea1a. A mismatch row gives the judged side of its 3 sigma band.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Mean output | no load | 2.85 to 3.15 V | 3.012 | 3.018 | 3.020 |
-| Mean output | 10 uA | 2.85 to 3.15 V | 3.010 | 3.007 | 3.018 |
-| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.010 | 2.998 |
-| Lowest output in regulation | 10 uA | at least 2.85 V | 2.994 | 2.993 | 2.994 |
-| Highest output in regulation | no load | at most 3.15 V | 3.025 | 3.025 | 3.041 |
-| Highest output in regulation | 10 uA | at most 3.15 V | 3.024 | 3.013 | 3.040 |
-| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.932 |  |
-| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.090 |
-| Ripple, peak to peak | 10 uA | at most 60 mV | 29.64 | 19.74 | 46.05 |
-| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.612 | 3.765 | 0.9150 |
-| PD release to READY | no load | at most 25 us | 1.751 | 3.652 | 1.051 |
-| PD release to READY | 10 uA | at most 25 us | 2.051 | 4.852 | 1.251 |
-| Output when READY rises | no load | 2.85 to 3.15 V | 3.026 | 3.004 | 3.006 |
-| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.013 | 3.000 | 3.025 |
-| Efficiency | 10 uA | at least 50 % | 66.45 | 65.77 | 59.57 |
-| Quiescent supply current | no load | at most 4 uA | 3.389 |  |  |
-| Power-down supply current | no load | at most 200 nA |  |  | 65.04 |
-| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.616 | 3.714 | 0.9585 |
-| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 2.052 | 4.752 | 1.252 |
-| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.006 | 3.000 | 3.011 |
-| Model wake-up time against the transistors | 10 uA | at most 15 % | 3.274 |  |  |
+| Mean output | no load | 2.85 to 3.15 V | 3.014 | 3.019 | 3.027 |
+| Mean output | 10 uA | 2.85 to 3.15 V | 3.013 | 3.006 | 3.021 |
+| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.012 | 2.998 |
+| Lowest output in regulation | 10 uA | at least 2.85 V | 2.995 | 2.991 | 2.993 |
+| Highest output in regulation | no load | at most 3.15 V | 3.031 | 3.026 | 3.048 |
+| Highest output in regulation | 10 uA | at most 3.15 V | 3.029 | 3.017 | 3.048 |
+| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.923 |  |
+| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.114 |
+| Ripple, peak to peak | 10 uA | at most 60 mV | 34.85 | 25.80 | 55.05 |
+| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.317 | 3.015 | 0.7652 |
+| PD release to READY | no load | at most 25 us | 1.551 | 3.152 | 0.9507 |
+| PD release to READY | 10 uA | at most 25 us | 1.651 | 3.852 | 1.051 |
+| Output when READY rises | no load | 2.85 to 3.15 V | 3.035 | 3.019 | 3.005 |
+| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.015 | 3.005 | 3.015 |
+| Efficiency | 10 uA | at least 50 % | 67.07 | 67.50 | 60.00 |
+| Quiescent supply current | no load | at most 4 uA | 3.427 |  |  |
+| Power-down supply current | no load | at most 200 nA |  |  | 64.74 |
+| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.361 | 3.016 | 0.8086 |
+| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 1.652 | 3.852 | 1.052 |
+| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.001 | 2.994 | 3.042 |
+| Model wake-up time against the transistors | 10 uA | at most 15 % | 4.198 |  |  |
 
-The quiescent current at no load is 3.39 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
+The quiescent current at no load is 3.43 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
 
 ## Curves
 
@@ -71,16 +71,16 @@ The quiescent current at no load is 3.39 uA at tt, against the 2 uA stretch targ
 
 The curves come from the tt regulate deck of signoff, with the extracted blocks, run again at six loads by `doc/plot_datasheet.py`. Efficiency is output power over input power between the first and last pump events of the window, and the supply current is the mean current from VDD over the same window.
 
-The runs behind the curves, by `doc/plot_datasheet.py` on the tree of commit e11259a, at tt:
+The runs behind the curves, by `doc/plot_datasheet.py` on the tree of commit e92ea1a, at tt:
 
 | Load | Wake-up | Mean output | Ripple | Efficiency | Supply current | READY after PD release |
 |---|---|---|---|---|---|---|
-| 0 | 1.411 us | 3.012 V | 27.0 mV | | 3.39 uA | 1.751 us |
-| 1.5 uA | 1.420 us | 3.014 V | 29.3 mV | 38.0% | 6.62 uA | 1.751 us |
-| 3 uA | 1.463 us | 3.013 V | 28.9 mV | 50.8% | 9.88 uA | 1.851 us |
-| 5 uA | 1.510 us | 3.012 V | 28.6 mV | 58.7% | 14.25 uA | 1.851 us |
-| 7.5 uA | 1.561 us | 3.011 V | 28.7 mV | 63.7% | 19.70 uA | 1.951 us |
-| 10 uA | 1.612 us | 3.010 V | 29.7 mV | 66.5% | 25.16 uA | 2.051 us |
+| 0 | 1.173 us | 3.014 V | 33.4 mV | | 3.42 uA | 1.551 us |
+| 1.5 uA | 1.211 us | 3.016 V | 34.0 mV | 38.2% | 6.59 uA | 1.551 us |
+| 3 uA | 1.217 us | 3.015 V | 34.2 mV | 51.2% | 9.81 uA | 1.551 us |
+| 5 uA | 1.261 us | 3.014 V | 33.3 mV | 59.2% | 14.14 uA | 1.551 us |
+| 7.5 uA | 1.273 us | 3.013 V | 32.8 mV | 64.3% | 19.54 uA | 1.651 us |
+| 10 uA | 1.317 us | 3.013 V | 34.9 mV | 67.1% | 24.96 uA | 1.651 us |
 
 The no-load run lasts 32 us and the others 12 us, as in the regulate bench. The supply current above the load is about twice the load, as a doubler draws, plus the quiescent current, so the efficiency falls at light load.
 
@@ -107,7 +107,7 @@ The doubler, the clock drivers and the comparator are drawn by Magic scripts fro
 
 - PD must be high while VDD ramps. The chip's own reset holds it there. With PD low during the ramp, the sequencer and the level shifter on VOUT start in an unknown state.
 - READY needs the clock. The pump, the comparator and the sequencer act only on CLK edges, so READY comes only once CLK runs.
-- Place the 100 pF rail capacitor close to VOUT. The ripple goes about inversely with it and the wake-up time in proportion. At ff_hot the ripple is 46 mV with 100 pF, so by that scaling it would pass 60 mV below about 77 pF.
+- Place the 100 pF rail capacitor close to VOUT. The ripple goes about inversely with it and the wake-up time in proportion. At ff_hot the ripple is 55 mV with 100 pF, so by that scaling it would pass 60 mV below about 92 pF.
 - Drive VREF from a source of at most about 10 kohm. The 2.5 pF on chip equals the capacitance on the feedback node, so a comparator kick stays common-mode. With 10 kohm the reference recovers from a kick with a 25 ns time constant, two time constants before the next decision, and a higher source impedance leaves more of the kick on it.
 - The load must stay within 10 uA. The wake-up kick runs only until the first regulated decision, so a load that later pulls VOUT below about 2.4 V would forward-bias the transfer switches' junctions until the next power-down.
 
@@ -125,4 +125,4 @@ These figures of the project's own rows and records are not met, and stand in `s
 | Comparator charge a decision | 52.0 fC | 40 fC budget | Quiescent current, which stays under its 4 uA limit |
 | Phase logic charge a clock edge | 76.3 fC | 55 fC budget | The same |
 | Comparator offset sigma, 10 mismatch samples | 6.9 mV | 6 mV | The output band with mismatch, which stays met |
-| Quiescent current (stretch) | 3.39 uA | 2 uA | |
+| Quiescent current (stretch) | 3.43 uA | 2 uA | |

@@ -58,3 +58,5 @@ At ss_cold the three settings put the mean within 4.8 mV of each other. The ripp
 The no-load runs to 32 us with reltol=1e-3, trtol=0.7 and a 1 ns step took 22 to 24 minutes, and gave the CI run's figures within 2.2 mV (tt 3.01148 V, iq 3.3889 uA against 3.3890 uA). READY came at the same time at all three corners. The start-up deck at ss_cold and the power-down deck at ff_hot with the same settings gave 279.46 mV of junction bias (279.44 mV in CI), READY after 4.752 us, and 64.7 nA in power-down (65.0 nA).
 
 Fix: `regulate`, `startup` and `powerdown` run with reltol=1e-3, trtol=0.7 and a 1 ns maximum step. A run at 10 uA takes about 30% less time. The pump periods at no load (10 us at tt, 5 us at ss_cold and 15 us at ff_hot in these runs) leave no room to shorten the no-load window below 32 us.
+
+The clean-clone run on commit e92ea1a, with these settings and the 5.9 pF doubler, took 2918 s against 3411 s on commit e11259a. With eight runs sharing the cores a run at 10 uA took 7.8 to 15.2 minutes and a no-load run 27 to 29, so the contention of eight simulations costs about half again the time that the same deck takes with five or six.
