@@ -19,11 +19,8 @@ CREADY ready 0 10f ; a gate input and a short wire
 * LOAD
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 
-* trtol=0.7 holds the truncation error where reltol=1e-4 held it, while Newton
-* stops at reltol=1e-3. A looser bound, or a 2 ns step, lets the comparator latch
-* jump state in the sub-nanosecond start of its regeneration.
-.options reltol=1e-3 trtol=0.7
-.tran 1n 2u 0 1n
+.include numerics.inc
+.tran 1n 2u 0 0.4n
 .save i(vdd) v(vout)
 
 .control

@@ -28,18 +28,21 @@ XCL vcl 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 VIL vout vil 0
 ILOAD vil 0 {iload}
 
-* trtol=0.7 holds the truncation error where reltol=1e-4 held it, while Newton
-* stops at reltol=1e-3. A looser bound, or a 2 ns step, lets the comparator latch
-* jump state in the sub-nanosecond start of its regeneration.
-.options reltol=1e-3 trtol=0.7
-.tran 1n {tstop} 0 1n
+.include numerics.inc
+.tran 1n {tstop} 0 0.4n
 .save v(vout) v(vdd) i(vdd) i(vil) v(pd) v(ready)
++ v(xdut.xcore.ev) v(xdut.xcore.outn) v(xdut.xcore.ph) v(xdut.xcore.run)
 
 * WAKE-UP, REGULATION AND POWER FIGURES
 .include regulation.inc
 
-* READY
+* READY AND DECISIONS
 .control
 .include ready.inc
+let ev = v(xdut.xcore.ev)
+let outn = v(xdut.xcore.outn)
+let ph = v(xdut.xcore.ph)
+let run = v(xdut.xcore.run)
+.include decisions.inc
 .endc
 .end
