@@ -51,6 +51,15 @@ XDUT vdd 0 inp inn ev outp outn alfpump_cmp
 XLOADP outp vddload 0 0 vddload vddload loadp sky130_fd_sc_hd__nand2_1
 XLOADN outn vddload 0 0 vddload vddload loadn sky130_fd_sc_hd__nand2_1
 
+* LEVEL COMPARATOR
+* Its EV is OUTN and its first input FB, as in the macro, with the supply tap's
+* Thevenin equivalent on the other input
+XLEVEL vddload 0 inp sup outn levelp leveln alfpump_cmp
+VSUPSRC supsrc 0 {0.582*vdd}
+RSUP supsrc sup 11e6
+XCSUP sup 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF
+CWOUTN outn 0 3f ; wire to the level comparator
+
 .tran 0.05n {tstop}
 .save v(vdd) v(ev) v(inp) v(inn) v(outp) v(outn) i(vdd) i(vev)
 

@@ -1,8 +1,9 @@
-Alfpump divider: ratio, current, step settling and off leakage
+Alfpump divider: ratio, current, step settling, off leakage and reconnect
 
 .include ../cells/alfpump_divider.spice
 
 .param vout=3.0 step=0.04 rsrc=100 rdiv=10e3
+.param divoff_start=0
 
 * VOUT RAIL
 * The step starts at 100 ns and reaches the rail through rsrc into the 100 pF
@@ -16,15 +17,18 @@ VIDIV vout voutd 0
 VDD vdd 0 {vdd}
 
 * DISCONNECT DRIVE
-VDOFF doffs 0 0
+* Low throughout, or from high to low at 100 ns for the reconnect
+VDOFF doffs 0 pwl(0 {divoff_start} 100n {divoff_start} 101n 0)
 RDOFF doffs divoff {rdiv}
 
 XDUT voutd 0 fb divoff alfpump_divider
 
-* COMPARATOR INPUT
-* One input device in reset, drain precharged to VDD and tail off
-XMIN vdd fb tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTAIL tail 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* COMPARATOR INPUTS
+* Both comparators' input devices in reset, drains precharged to VDD and tails off
+XMFB vdd fb fbtail 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMFBL vdd fb fbltail 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMFBT fbtail 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFBLT fbltail 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .save v(voutd) v(fb) i(vidiv) v(xdut.top) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
 + v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xrt1.t2)
@@ -50,6 +54,7 @@ let peak_9 = 0.5*(peak_8 + abs(v(xdut.b3)) + abs(peak_8 - abs(v(xdut.b3))))
 let peak_10 = 0.5*(peak_9 + abs(v(xdut.xrt1.t2)) + abs(peak_9 - abs(v(xdut.xrt1.t2))))
 let op_peak_v = peak_10
 print ratio idiv_ua op_peak_v
+set ratio_op = $&ratio
 
 * STEP SETTLING
 * FB error 25 ns after the step starts, referred to VOUT by the settled ratio
@@ -62,11 +67,27 @@ meas tran vout_late find v(voutd) at=125n
 let settle_mv = 1000*abs(fb_late/r0 - vout_late)
 print settle_mv
 
-* OFF LEAKAGE
+* OFF LEAKAGE AND RECONNECT
+* The disconnected string starts from its operating point and reconnects at 100 ns
+* with VOUT held. The error is referred to VOUT by the settled ratio.
 let vrail = op1.v(voutd)
-alter vdoff dc = $&vrail
+alterparam divoff_start = $&vrail
+alterparam step = 0
+reset
 op
 let ioff_na = i(vidiv)*1e9
 print ioff_na
+tran 2n 10.2u
+let ratio_settled = $ratio_op
+meas tran fb_2us find v(fb) at=2.1u
+meas tran fb_5us find v(fb) at=5.1u
+meas tran fb_10us find v(fb) at=10.1u
+meas tran vout_2us find v(voutd) at=2.1u
+meas tran vout_5us find v(voutd) at=5.1u
+meas tran vout_10us find v(voutd) at=10.1u
+let reconnect_2us_mv = 1000*(fb_2us/ratio_settled - vout_2us)
+let reconnect_5us_mv = 1000*(fb_5us/ratio_settled - vout_5us)
+let reconnect_10us_mv = 1000*(fb_10us/ratio_settled - vout_10us)
+print reconnect_2us_mv reconnect_5us_mv reconnect_10us_mv
 .endc
 .end

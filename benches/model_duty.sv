@@ -14,6 +14,7 @@ module model_duty #(
 
   logic       clk, pd;
   real        iload;
+  real        vref = 1.2;      // V, reference pin
   logic [1:0] sclk, high, ready;
   real        vout [2];
 
@@ -22,12 +23,12 @@ module model_duty #(
   alfpump_model #(
 `include "alfpump_params.svh"
       , .V_THRESHOLD(V_HIGH)
-  ) model_high (.clk, .pd, .iload, .sclk(sclk[0]), .high(high[0]), .vout(vout[0]));
+  ) model_high (.clk, .pd, .iload, .vref, .sclk(sclk[0]), .high(high[0]), .vout(vout[0]));
 
   alfpump_model #(
 `include "alfpump_params.svh"
       , .V_THRESHOLD(V_LOW)
-  ) model_low (.clk, .pd, .iload, .sclk(sclk[1]), .high(high[1]), .vout(vout[1]));
+  ) model_low (.clk, .pd, .iload, .vref, .sclk(sclk[1]), .high(high[1]), .vout(vout[1]));
 
   alfpump_sequencer sequencer_high (.clk(sclk[0]), .pd, .high(high[0]), .ready(ready[0]));
   alfpump_sequencer sequencer_low (.clk(sclk[1]), .pd, .high(high[1]), .ready(ready[1]));

@@ -1,7 +1,6 @@
 let half = 0.5*vecmax(v(clk))
 let period = tp
 let halfperiod = 0.5*tp
-let vouthigh = v(vout)[0]
 
 * ARMING
 * Falling clock edges from PD release to the first EV
@@ -12,8 +11,9 @@ let arm_falls = 1 + floor((t_ev_first - t_fall_first)/period)
 
 * QUIESCENT CHARGE
 * Six edges of high decisions, no toggle, between the middles of two half periods
-let q_from = 2.75*period
-let q_to = 5.75*period
+let q_from = tquiet
+let q_to = tquiet + 3*period
+meas tran vouthigh avg v(vout) from=$&q_from to=$&q_to
 meas tran qphase integ i(vddp) from=$&q_from to=$&q_to
 meas tran qcmp integ i(vddc) from=$&q_from to=$&q_to
 meas tran istage avg i(vdds) from=$&q_from to=$&q_to
@@ -28,8 +28,8 @@ let divider_ratio = fbhigh/vouthigh
 
 * TOGGLES
 * Four low decisions, each toggling the pump into the held output
-let t_from = 7.25*period
-let t_to = 9.25*period
+let t_from = ttoggle
+let t_to = ttoggle + 2*period
 let t_span = t_to - t_from
 meas tran qtoggle integ i(vouts) from=$&t_from to=$&t_to
 meas tran qstage integ i(vdds) from=$&t_from to=$&t_to
@@ -51,20 +51,18 @@ meas tran t90 when qcum=$&q90 rise=1 td=$&t_edge
 let tau_transfer_ns = (t90 - t50)/ln(5)*1e9
 let t_toggle_ns = (t50 - t_edge)*1e9 - tau_transfer_ns*ln(2)
 
-* HIGH AGAINST THE CLOCK
-* Falling at the first low decision, rising at the first high one after the lows
-let fall_from = 6.25*period
-let rise_from = 10.25*period
-meas tran t_edge_fall when v(clk)=$&half cross=1 td=$&fall_from
-meas tran t_high_fall when v(high)=$&half fall=1 td=$&fall_from
-meas tran t_edge_rise when v(clk)=$&half cross=1 td=$&rise_from
-meas tran t_high_rise when v(high)=$&half rise=1 td=$&rise_from
+* HIGHQ AGAINST THE CLOCK
+* Falling at a low decision after highs, rising at the first high one after lows
+meas tran t_edge_fall when v(clk)=$&half cross=1 td=$&tfall
+meas tran t_high_fall when v(highq)=$&half fall=1 td=$&tfall
+meas tran t_edge_rise when v(clk)=$&half cross=1 td=$&trise
+meas tran t_high_rise when v(highq)=$&half rise=1 td=$&trise
 let high_fall_ns = (t_high_fall - t_edge_fall)*1e9
 let high_rise_ns = (t_high_rise - t_edge_rise)*1e9
 
 * THRESHOLD
 * The first high decision of the ramp lies between the output at its edge and at the edge before
-meas tran t_flip when v(high)=$&half rise=1 td=$&tramp
+meas tran t_flip when v(highq)=$&half rise=1 td=$&tramp
 let t_decision = t_fall_first + floor((t_flip - t_fall_first)/halfperiod)*halfperiod
 let t_before = t_decision - halfperiod
 meas tran vout_decision find v(vout) at=$&t_decision

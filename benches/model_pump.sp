@@ -9,7 +9,7 @@ Alfpump model: charge per transfer against VOUT and VDD
 .csparam tph={1/fclk}
 
 * ONE SITE
-* Drivers out of power-down and armed, with the well kick running as in wake-up
+* Drivers out of power-down with RUN high, and the well kick running as in wake-up
 .subckt model_pump VDD VSS VOUT PH
 XDRV VDD VSS PH VSS VDD VSS BA BB KA KB alfpump_clkdrv
 XPUMP VDD VSS VOUT BA BB KA KB alfpump_doubler

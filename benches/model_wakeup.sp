@@ -20,7 +20,7 @@ RPD pds pd {rclk}
 * TOP LEVEL
 * The analog core alone: the sequencer moves nothing on VOUT. The divider string
 * starts at 0 V, away from res_xhigh_po's false operating point.
-XDUT vdd 0 vout clk vref pd sclk high alfpump_core
+XDUT vdd 0 vout clk vref pd sclk highq alfpump_core
 .nodeset v(xdut.xdiv.top)=0 v(xdut.xdiv.t1)=0 v(xdut.xdiv.t2)=0 v(xdut.xdiv.t3)=0 v(xdut.xdiv.t4)=0
 + v(xdut.xdiv.t5)=0 v(xdut.fb)=0 v(xdut.xdiv.b1)=0 v(xdut.xdiv.b2)=0 v(xdut.xdiv.b3)=0
 

@@ -12,12 +12,13 @@ module model_wakeup;
 
   logic clk, pd;
   real  iload;
+  real  vref = 1.2;                    // V, reference pin
   logic sclk, high;
   real  vout;
 
   alfpump_model #(
 `include "alfpump_params.svh"
-  ) dut (.clk, .pd, .iload, .sclk, .high, .vout);
+  ) dut (.clk, .pd, .iload, .vref, .sclk, .high, .vout);
 
   // CLOCK
   // Rising crossings at 0.5 ns and every 100 ns after, as the transistor bench's clock

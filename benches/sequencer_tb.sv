@@ -9,6 +9,7 @@ module sequencer_tb;
   localparam real VOUT_MAX = 3.15;
   localparam real PHASE_STEP = 2.0;      // ns
   localparam int  PATTERN_EDGE_LIMIT = 24;
+  localparam real VREF = 1.2;
 
   // CLOCK
   logic clk = 1'b0;
@@ -20,6 +21,7 @@ module sequencer_tb;
   logic pd;
   initial #1 pd = 1'b1;
   real  iload = 0.0;
+  real  vref = VREF;
   logic sclk, high, ready;
   real  vout;
 
@@ -27,6 +29,7 @@ module sequencer_tb;
       .clk  (clk),
       .pd   (pd),
       .iload(iload),
+      .vref (vref),
       .sclk (sclk),
       .high (high),
       .vout (vout)
@@ -234,6 +237,44 @@ module sequencer_tb;
       check(fresh_seen && t_ready > t_fresh, {name, ": READY rose on a stale decision"});
   endtask
 
+  // LATE REFERENCE
+  // The reference is still at 0 V at release, so every decision is high. The
+  // phase block passes no high decision on until it has seen a low one, and
+  // until then the PD switch holds VOUT at VDD and the pump does not run.
+  real t_low_seen;
+  always @(posedge model.seen) t_low_seen = $realtime;
+
+  task automatic late_reference(input real late, input real phase, input real load, input string name);
+    int transfers_before, steps;
+    iload = load;
+    pd = 1'b1;
+    vref = 0.0;
+    #(PD_HOLD);
+    @(posedge clk);
+    #(phase);
+    fresh_seen = 1'b0;
+    t_ready = -1.0;
+    t_low_seen = -1.0;
+    transfers_before = model.transfers;
+    pd = 1'b0;
+    t_release = $realtime;
+    #(late);
+    check(ready === 1'b0, {name, ": READY rose with only high decisions"});
+    check(!fresh_seen, {name, ": HIGH rose before any low decision"});
+    check(t_low_seen < 0.0, {name, ": a low decision was seen with the reference at 0 V"});
+    check(model.transfers == transfers_before, {name, ": the pump toggled before a low decision"});
+    check(vout == model.VDD, $sformatf("%s: VOUT %0.4f V before a low decision", name, vout));
+    vref = VREF;
+    if (late < WAKE_LIMIT) begin
+      for (steps = 0; steps < int'(WAKE_LIMIT) && ready !== 1'b1; steps++) #1;
+      check(ready === 1'b1, $sformatf("%s: no READY within %0.0f us of the reference", name,
+                                      WAKE_LIMIT / 1000.0));
+      if (ready === 1'b1)
+        check(t_low_seen > 0.0 && fresh_seen && t_fresh > t_low_seen && t_ready > t_fresh,
+              {name, ": READY rose before a high decision that follows a low one"});
+    end
+  endtask
+
   // CASES
   real phase;
   real loads[3] = '{0.0, 5e-6, 10e-6};
@@ -265,6 +306,11 @@ module sequencer_tb;
       stale_high(30.0, 20.0, $sformatf("stale high, PD for 30 ns, load %0.0f uA", loads[i] * 1e6));
       stale_high(500.0, 70.0, $sformatf("stale high, PD for 500 ns, load %0.0f uA", loads[i] * 1e6));
     end
+
+    // Reference late by a few decisions, by microseconds, and never up
+    late_reference(220.0, 25.0, 0.0, "reference 0.2 us late, no load");
+    late_reference(3000.0, 75.0, 10e-6, "reference 3 us late, 10 uA");
+    late_reference(WAKE_LIMIT, 25.0, 5e-6, "reference at 0 V for 25 us, 5 uA");
 
     // High decisions on one clock edge only, and none at all
     foreach (edge_phases[i]) begin

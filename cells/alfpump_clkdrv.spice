@@ -22,6 +22,10 @@ XDRB VDD VSS PHD ARMED PDB KICKB BB KB alfpump_clkdrv_leg
 * One plate driver. The output stage is kept small so that the plate edge
 * lasts about 2 ns at ff_hot: the rising top plate then overshoots VOUT by
 * under 0.3 V, while the transfer still settles within 25 ns at ss_cold.
+* The pull-down is the weaker side on purpose. A falling top plate dips under
+* VDD until the charge switch catches it, and a fast fall forward-biases that
+* switch's n+ drain by 0.40 V at ff_hot in wake-up. The falling plate then
+* crosses mid-supply up to 0.1 ns after the rising one.
 .subckt alfpump_clkdrv_leg VDD VSS IN ARMED PDB KICKB OUT KICK
 
 * PREDRIVER
@@ -35,7 +39,7 @@ XMND NAND ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 
 * OUTPUT STAGE
 XMPO OUT GATE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2 ; high Vt for the power-down leakage
-XMNO OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=2 ad=0.46 as=0.46 pd=4.4 ps=4.4 ; fall matched to the rise
+XMNO OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.35 as=0.35 pd=3.6 ps=3.6 ; slow fall, n+ drains under 0.4 V
 
 
 * WELL KICK

@@ -22,7 +22,7 @@ XRB4 B3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=162.8
 * 0.4 VOUT at once when the divider reconnects. Bottom plates face the driven side.
 XCT1 FB TOP sky130_fd_pr__cap_mim_m3_1 w=15.70 l=15.70 ; 0.5 pF unit, trimmed for the string's own capacitance
 XCT2 FB TOP sky130_fd_pr__cap_mim_m3_1 w=15.70 l=15.70
-XCB1 FB VSS sky130_fd_pr__cap_mim_m3_1 w=15.50 l=15.50 ; 2% short for the 30 fF of comparator gate and resistor ends on FB
+XCB1 FB VSS sky130_fd_pr__cap_mim_m3_1 w=15.50 l=15.50 ; 2% short for the resistor ends and both comparators' input gates on FB
 XCB2 FB VSS sky130_fd_pr__cap_mim_m3_1 w=15.50 l=15.50
 XCB3 FB VSS sky130_fd_pr__cap_mim_m3_1 w=15.50 l=15.50
 .ends alfpump_divider

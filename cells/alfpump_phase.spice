@@ -1,4 +1,4 @@
-.subckt alfpump_phase VDD VSS CLK PD OUTP OUTN EV PH ARMED KICKB GCLKB HIGH
+.subckt alfpump_phase VDD VSS CLK PD OUTP OUTN OUTNL EV PH ARM1 ARM1B RUN KICKB SEEN SEENB GCLKB HIGHQ
 
 * POWER-DOWN AND CLOCK GATE
 XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ static input, minimum
@@ -17,7 +17,7 @@ XCHN1 CHAINCLK GCLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XCHN2 CHAINCLK ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XCHP1 CHMID GCLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum, only clocks two flops
 XCHP2 CHAINCLK ARMED CHMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XARM1 CHAINCLK VDD PDB VSS VSS VDD VDD ARM1 sky130_fd_sc_hd__dfrtp_1
+XARM1 CHAINCLK VDD PDB VSS VSS VDD VDD ARM1 ARM1B sky130_fd_sc_hd__dfrbp_1 ; ARM1 connects the divider
 XARM2 CHAINCLK ARM1 PDB VSS VSS VDD VDD ARMED ARMEDB sky130_fd_sc_hd__dfrbp_1
 
 * ARMED CLOCK
@@ -82,25 +82,63 @@ XDLP1 DLP1 OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XDLP2 LOW HIGH DLP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 
 * PHASE TOGGLE
-* TOGGLECLK = nor(EV, HIGH) rises at the end of EV on a low decision only. HIGH moves while EV
-* holds the gate low, so the gated clock has no glitch.
+* TOGGLECLK = nor(EV, HIGH, RUNB) rises at the end of EV on a low decision once the pump
+* runs. HIGH and RUNB move only while EV holds the gate low, so the gated clock has no glitch.
 XTCN1 TOGGLECLK EV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XTCN2 TOGGLECLK HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XTCN3 TOGGLECLK RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XTCP1 TCP1 EV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XTCP2 TOGGLECLK HIGH TCP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XTCP2 TCP2 HIGH TCP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XTCP3 TOGGLECLK RUNB TCP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
 XTOG TOGGLECLK PHB PDB VSS VSS VDD VDD PH PHB sky130_fd_sc_hd__dfrbp_1
 
-* WAKE-UP KICK
-* KICK = nor(HIGH, KICKB) and KICKB = nor(PD, KICK): set by power-down, cleared by the
-* first high decision, so the drivers kick the transfer-switch wells in wake-up only
-XKHN1 KICK HIGH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKHN2 KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKHP1 KHP1 HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKHP2 KICK KICKB KHP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKBN1 KICKB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKBN2 KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKBP1 KBP1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
-XKBP2 KICKB KICK KBP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+* LOW SEEN
+* SEEN = nor(PD, SEENB) and SEENB = nor(OUTN, SEEN). OUTN is high only once the comparator
+* has decided low inside EV, so the PD preset of the decision latch never sets it.
+XSNN1 SEEN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSNN2 SEEN SEENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSNP1 SNP1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSNP2 SEEN SEENB SNP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSBN1 SEENB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSBN2 SEENB SEEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSBP1 SBP1 OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSBP2 SEENB SEEN SBP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* QUALIFIED HIGH
+* HIGHQ = HIGH and SEEN. On the first low decision HIGH falls one gate after OUTN and
+* SEEN rises two gates after it, so HIGHQ has no glitch.
+XHQN1 HQB HIGH HQM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XHQN2 HQM SEEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XHQP1 HQB HIGH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XHQP2 HQB SEEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XHIN HIGHQ HQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XHIP HIGHQ HQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* PUMP ENABLE
+* RUN follows SEEN two rising ACLK edges later, at least 150 ns, so the PD switch is
+* off before the plates are released. Both flops change a clock-to-Q after an EV has
+* started, and their clock stops once RUN is set.
+XRCN1 RUNCLK ACLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRCN2 RUNCLK RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRCP1 RCP1 ACLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRCP2 RUNCLK RUN RCP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRUN1 RUNCLK SEEN PDB VSS VSS VDD VDD SEEN1 sky130_fd_sc_hd__dfrtp_1
+XRUN2 RUNCLK SEEN1 PDB VSS VSS VDD VDD RUN RUNB sky130_fd_sc_hd__dfrbp_1
+
+* KICK
+* KICK = nor(HIGHQ, KICKB) and KICKB = nor(PD, OUTNL, KICK): set by power-down and by a low
+* decision that finds VOUT under the level comparator's trip, cleared by a high decision
+* after a low one
+XKHN1 KICK HIGHQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKHN2 KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKHP1 KHP1 HIGHQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKHP2 KICK KICKB KHP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKBN1 KICKB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKBN2 KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKBN3 KICKB OUTNL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKBP1 KBP1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKBP2 KBP2 OUTNL KBP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKBP3 KICKB KICK KBP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * WIRE ESTIMATES
 CWACLK ACLK VSS 1f
@@ -114,12 +152,20 @@ CWLOW LOW VSS 0.5f
 CWTCLK TOGGLECLK VSS 1f
 CWKICK KICK VSS 0.5f
 CWKICKB KICKB VSS 5f ; runs to the drivers
+CWSEEN SEEN VSS 5f ; runs to the power-down switch
+CWSEENB SEENB VSS 5f ; runs to the power-down switch
+CWHQB HQB VSS 0.5f
+CWRUNCLK RUNCLK VSS 0.5f
+CWSEEN1 SEEN1 VSS 2f
+CWRUNB RUNB VSS 2f
 
 * FLOP OUTPUTS
 * The kit's flop netlists carry no junction areas, so their output drains and wires
 * are estimated here
-CWARM1 ARM1 VSS 2f
-CWARMED ARMED VSS 5f ; runs to the drivers
+CWARM1 ARM1 VSS 5f ; runs to the power-down switch
+CWARM1B ARM1B VSS 5f ; runs to the power-down switch
+CWARMED ARMED VSS 2f
+CWRUN RUN VSS 5f ; runs to the drivers
 CWARMEDB ARMEDB VSS 2f
 CWPHQ PH VSS 2f
 CWPHB PHB VSS 2f
@@ -128,5 +174,5 @@ CWPHB PHB VSS 2f
 * The sequencer's own pins load these nets in the whole circuit, and its bench
 * beside Icarus adds them as capacitors.
 CWSCLK GCLKB VSS 5f
-CWSHIGH HIGH VSS 5f
+CWSHIGH HIGHQ VSS 5f
 .ends alfpump_phase

@@ -14,15 +14,16 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk pd high
 set_load 0.005 [get_ports ready]
 
 # DECISION LATCH
-# HIGH moves after either edge of the clock, 1.37 ns after it at ff_hot and
-# 4.1 ns at slow and cold with low MIM in the model bench's transistor runs. The
-# minimum is taken as 1 ns and the maximum as 15 ns. The window counts from the
-# clock port, not from the flops' mean clock arrival, because the decision latch
-# is clocked ahead of this block and the tree here only delays the capture.
-set_input_delay -clock clk -min 1 [get_ports high]
-set_input_delay -clock clk -max 15 [get_ports high]
-set_input_delay -clock clk -clock_fall -min 1 -add_delay [get_ports high]
-set_input_delay -clock clk -clock_fall -max 15 -add_delay [get_ports high]
+# HIGH is the phase block's HIGHQ. In the phase bench it crosses 1.02 to 1.28 ns
+# after a GCLKB edge at ff_hot and 2.18 to 3.02 ns at ss_cold, with 50 mV at the
+# comparator. The minimum takes half the fast figure. The maximum adds the 3 ns
+# that the comparator may take near its threshold and 2 ns more. The window counts
+# from the clock port, not from the flops' mean clock arrival, because the decision
+# latch is clocked ahead of this block and the tree here only delays the capture.
+set_input_delay -clock clk -min 0.5 [get_ports high]
+set_input_delay -clock clk -max 8 [get_ports high]
+set_input_delay -clock clk -clock_fall -min 0.5 -add_delay [get_ports high]
+set_input_delay -clock clk -clock_fall -max 8 -add_delay [get_ports high]
 
 # POWER-DOWN
 # PD reaches every flop through its reset. The two-flop synchroniser takes up

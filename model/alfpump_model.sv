@@ -16,12 +16,13 @@ module alfpump_model #(
 
     // COMPARATOR AND DIVIDER
     parameter real RATIO        = 0.3999,
-    parameter real VREF         = 1.2,       // V
+    parameter real VREF         = 1.2,       // V, nominal reference
     parameter real OFFSET       = -1.05e-3,  // V at FB, positive raises the threshold
-    parameter real V_THRESHOLD  = 0.0,       // V at VOUT, replaces (VREF + OFFSET) / RATIO if set
+    parameter real V_THRESHOLD  = 0.0,       // V at VOUT with VREF, replaces (vref + OFFSET) / RATIO if set
     parameter real T_DECIDE     = 1.1,       // ns, clock edge to EV
     parameter real T_HIGH       = 2.1,       // ns, clock edge to HIGH
     parameter int  ARM_FALLS    = 1,         // falling clock edges that arm the chain
+    parameter int  RUN_RISES    = 2,         // rising clock edges from the first low decision to RUN
 
     // QUIESCENT CHARGE AND CURRENT
     parameter real Q_CMP        = 47e-15,    // C from VDD a decision
@@ -36,6 +37,7 @@ module alfpump_model #(
     input  logic clk,
     input  logic pd,
     input  real  iload,
+    input  real  vref,
     output logic sclk,
     output logic high,
     output real  vout
@@ -47,11 +49,13 @@ module alfpump_model #(
   real  q_returned;            // C handed back to VDD by the PD switch
   logic running;               // PD low at the last rail update
   logic armed;
+  logic seen;                  // a low decision since PD, releases the PD switch
+  logic run;                   // pump released, RUN_RISES rising edges after seen
+  int   rises;                 // rising clock edges since seen
   int   falls;                 // falling clock edges since PD release
   int   epoch;                 // counts edges and PD, voids stale decisions
   int   transfers;
   int   decisions;
-  real  fb_trip;               // V at FB where a decision turns high
 
   // CHARGE PER TRANSFER
   // Each charge switch is gated by the opposite top plate, which ends near VOUT,
@@ -67,13 +71,24 @@ module alfpump_model #(
     return q_held / (1.0 + C_EFF / C_RAIL);
   endfunction
 
+  // THRESHOLD
+  // A set threshold moves with the reference's departure from VREF
+  function automatic real fb_trip();
+    return (V_THRESHOLD > 0.0) ? RATIO * V_THRESHOLD + vref - VREF : vref + OFFSET;
+  endfunction
+
   // RAIL
+  // Until the first low decision the PD switch holds the rail at VDD, and the
+  // load and the divider draw from the supply through it.
   task automatic advance();
     real dt, dq;
     dt = ($realtime - t_last) * 1e-9;
     t_last = $realtime;
     if (!running) begin
       q_vdd += I_PD * dt;
+    end else if (!seen) begin
+      vout = VDD;
+      q_vdd += (I_LEAK + iload + VDD / R_DIV) * dt;
     end else begin
       dq = q_pending * (1.0 - $exp(-dt * 1e9 / TAU_TRANSFER));
       q_pending -= dq;
@@ -90,13 +105,15 @@ module alfpump_model #(
     q_returned = 0.0;
     running = 1'b0;
     armed = 1'b0;
+    seen = 1'b0;
+    run = 1'b0;
+    rises = 0;
     falls = 0;
     epoch = 0;
     transfers = 0;
     decisions = 0;
     vout = VDD;
     high = 1'b0;
-    fb_trip = (V_THRESHOLD > 0.0) ? RATIO * V_THRESHOLD : VREF + OFFSET;
   end
 
   // SEQUENCER CLOCK
@@ -112,6 +129,9 @@ module alfpump_model #(
       q_pending = 0.0;
       high = 1'b0;
       armed = 1'b0;
+      seen = 1'b0;
+      run = 1'b0;
+      rises = 0;
       falls = 0;
       epoch += 1;
     end
@@ -125,12 +145,17 @@ module alfpump_model #(
 
   // DECISIONS ON BOTH EDGES
   // The arming chain lets the first decision through on the first edge after a
-  // falling clock edge, the second or the third edge after PD release.
+  // falling clock edge, the second or the third edge after PD release. RUN rises
+  // just after a rising edge, so the decision of that edge already toggles.
   always @(clk) begin
     if (!pd && (clk === 1'b0 || clk === 1'b1)) begin
       advance();
       epoch += 1;
       q_vdd += Q_PHASE;
+      if (clk === 1'b1 && seen && !run) begin
+        rises += 1;
+        if (rises >= RUN_RISES) run = 1'b1;
+      end
       if (armed) decide();
       if (clk === 1'b0) begin
         falls += 1;
@@ -140,7 +165,9 @@ module alfpump_model #(
   end
 
   // The decision, HIGH and the toggle each wait for their own delay after the
-  // edge, and each is dropped if PD or a newer edge has come meanwhile.
+  // edge, and each is dropped if PD or a newer edge has come meanwhile. HIGH is
+  // the phase block's HIGHQ, a high decision once a low one has been seen, and
+  // a low decision toggles only once RUN is set.
   task automatic decide();
     int mine;
     mine = epoch;
@@ -150,17 +177,23 @@ module alfpump_model #(
         #(T_DECIDE);
         if (!pd && epoch == mine) begin
           advance();
-          decision = (RATIO * vout > fb_trip);
+          decision = (RATIO * vout > fb_trip());
           decisions += 1;
           q_vdd += Q_CMP;
           fork
             begin
               #(T_HIGH - T_DECIDE);
-              if (!pd && epoch == mine) high = decision;
+              if (!pd && epoch == mine) begin
+                if (!decision && !seen) begin
+                  advance();
+                  seen = 1'b1;
+                end
+                high = decision && seen;
+              end
             end
             begin
               #(T_TOGGLE - T_DECIDE);
-              if (!pd && epoch == mine && !decision) toggle();
+              if (!pd && epoch == mine && !decision && run) toggle();
             end
           join_none
         end

@@ -4,7 +4,7 @@
 module alfpump_sequencer (
     input  logic clk,    // phase block's gated clock, held high in power-down
     input  logic pd,     // power-down, asynchronous
-    input  logic high,   // decision latch, moves 3 to 15 ns after each clock edge
+    input  logic high,   // phase block's HIGHQ, moves 0.5 to 8 ns after each clock edge
     output logic ready
 );
 

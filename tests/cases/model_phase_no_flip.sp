@@ -2,8 +2,9 @@ Model bench threshold with no high decision in the ramp
 
 .param tp=100n vref=1.2 tramp=1400n tstop=2050n
 .csparam tp={tp} vref={vref} tramp={tramp}
+.csparam tfall=625n ttoggle=725n trise=1025n tquiet=275n
 
-* The waveforms of model_phase_known.sp, but HIGH stays low through the ramp,
+* The waveforms of model_phase_known.sp, but HIGHQ stays low through the ramp,
 * so there is no threshold to take.
 
 * CLOCK, POWER-DOWN AND EV
@@ -15,11 +16,11 @@ VPD pd 0 pwl(0 1.8 25n 1.8 26n 0)
 VEV ev 0 pulse(0 1.8 151n 1n 1n 5n 50n)
 
 * DECISIONS
-* HIGH falls 2 ns after the edge at 650.5 ns and rises 3 ns after the one at
+* HIGHQ falls 2 ns after the edge at 650.5 ns and rises 3 ns after the one at
 * 1050.5 ns. The first high of the ramp crosses at 1703 ns, after the edge at
 * 1700.5 ns, where the output is 3.000017 V, and 2.998350 V at the edge before:
 * the threshold is 2.999183 V and the offset -0.3267 mV. OUTP rises 0.7 ns after EV.
-VHIGH high 0 pwl(0 0 152n 0 153n 1.8 652n 1.8 653n 0 1053n 0 1054n 1.8 1302n 1.8 1303n 0
+VHIGHQ highq 0 pwl(0 0 152n 0 153n 1.8 652n 1.8 653n 0 1053n 0 1054n 1.8 1302n 1.8 1303n 0
 + 1702.5n 0 1703.5n 0)
 VOUTP outp 0 pwl(0 0 1701.7n 0 1702.7n 1.8)
 

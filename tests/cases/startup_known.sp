@@ -6,6 +6,10 @@ Known-answer waveforms for the start-up time and ramp junction bias, worst first
 * the four junctions peak at 270 (TA over NWA, at 100 ns with the supply still
 * off), 110, 120 and 130 mV.
 
+* The charge switches' drains dip under VDD to 150 mV (TA at 5.2 us) and 160 mV
+* (TB at 5.7 us), under the worst.
+
+VDD vdd 0 pwl(0 0 500n 0 2000n 1.8 6000n 1.8)
 VPD pd 0 pwl(0 1.0 2u 1.0 2.001u 0)
 VOUT vout 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 6000n 3)
 
@@ -24,10 +28,10 @@ XPUMP top_a top_b well_a well_b pump_nodes
 XDUT ta tb nwa nwb top_nodes
 VTA ta 0 pwl(0n 0 99n 0 100n 0.27 110n 0.27 111n 0 500n 0
 + 2000n 1.8 4000n 3 4999n 3 5000n 2.88 5010n 2.88 5011n 3
-+ 6000n 3)
++ 5199n 3 5200n 1.65 5210n 1.65 5211n 3 6000n 3)
 VTB tb 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 4499n 3 4500n 3.11
 + 4510n 3.11 4511n 3 5499n 3 5500n 2.87 5510n 2.87 5511n 3
-+ 6000n 3)
++ 5699n 3 5700n 1.64 5710n 1.64 5711n 3 6000n 3)
 VNWA nwa 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 4999n 3 5000n 2.88
 + 5010n 2.88 5011n 3 6000n 3)
 VNWB nwb 0 pwl(0n 0 500n 0 2000n 1.8 4000n 3 5499n 3 5500n 2.87

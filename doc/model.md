@@ -7,9 +7,10 @@ The model in `model/alfpump_model.sv` is a timed SystemVerilog model of the macr
 | `clk` | input | logic | CLK pin, 10 MHz |
 | `pd` | input | logic | PD pin, active high |
 | `iload` | input | real | Load current on VOUT, in amperes |
+| `vref` | input | real | VREF pin, in volts |
 | `sclk` | output | logic | Sequencer clock: the inverse of `clk`, held high while `pd` |
-| `high` | output | logic | Decision latch: low from PD until a fresh decision, then the decision of each edge |
-| `vout` | output | real | VOUT in volts, held at VDD while `pd` |
+| `high` | output | logic | The phase block's HIGHQ: low from PD until a low decision has been seen, then the decision of each edge |
+| `vout` | output | real | VOUT in volts, held at VDD while `pd` and until the first low decision |
 
 ## Equations
 
@@ -17,7 +18,7 @@ The rail is one capacitor. Between events the model integrates
 
     C_RAIL dVOUT/dt = i_transfer - iload - VOUT / R_DIV
 
-in steps of T_STEP (1 ns) while PD is low. In power-down VOUT is VDD, and the charge of the rail above VDD goes back to the supply through the PD switch at PD entry.
+in steps of T_STEP (1 ns) while PD is low. In power-down VOUT is VDD, and the charge of the rail above VDD goes back to the supply through the PD switch at PD entry. After PD release the switch stays on until the first low decision, so VOUT stays at VDD and the load, the divider and I_LEAK are drawn from the supply through it.
 
 Each charge switch of the doubler is gated by the opposite top plate, which ends a transfer near VOUT. Below VDD + V_TN the switch cannot pull its flying capacitor up to VDD, so the precharge is
 
@@ -33,7 +34,9 @@ A real rail rises while it takes the charge, so the transfer is shared between t
 
 The charge arrives as q (1 - exp(-(t - T_TOGGLE) / TAU_TRANSFER)) after the clock edge.
 
-The comparator decides on both clock edges. T_DECIDE after an edge it compares RATIO VOUT with VREF + OFFSET (or RATIO V_THRESHOLD when a run sets the threshold directly). HIGH takes the decision T_HIGH after the edge, and a low decision toggles the pump T_TOGGLE after the edge. A decision, its HIGH and its toggle are dropped if PD rises in between.
+The comparator decides on both clock edges. T_DECIDE after an edge it compares RATIO VOUT with vref + OFFSET. A run that sets V_THRESHOLD compares RATIO VOUT with RATIO V_THRESHOLD + vref - VREF instead, so the threshold still follows a reference that is late. T_HIGH after the edge the model updates its low-seen flag and HIGH, and a low decision toggles the pump T_TOGGLE after the edge. A decision, its HIGH and its toggle are dropped if PD rises in between.
+
+HIGH is the phase block's HIGHQ, a high decision once a low one has been seen since PD. A reference that is late at release gives high decisions that raise nothing. The first low decision sets the flag and releases the PD switch. RUN follows on the RUN_RISES-th rising clock edge after it (two, as the phase bench's `run_edges` rows hold), and only low decisions from that edge on toggle the pump. RUN rises just after its edge, so the decision of that edge toggles already.
 
 After PD release the arming chain lets the first decision through on the first edge that follows a falling clock edge. Released while CLK is low, that is the third edge; released while CLK is high, the second. The transistor runs show both: the decision deck releases PD with CLK low and sees the first EV on the third edge, and the whole-circuit wake-up releases it with CLK high and sees the first toggle 10 ns after the second edge.
 
@@ -61,8 +64,9 @@ The model's defaults are the typical values below. The bench writes each corner'
 | RATIO | Divider ratio | 0.3999 | 0.3999 | FB over VOUT, resistor ratio |
 | OFFSET | Comparator offset at FB | -1.05 mV | -0.98 mV | Threshold ramp |
 | T_DECIDE | Clock edge to EV | 1.10 ns | 1.75 ns | Decision deck |
-| T_HIGH | Clock edge to HIGH, mean of both senses | 2.09 ns | 3.37 ns | Decision deck |
+| T_HIGH | Clock edge to HIGHQ, mean of both senses | 2.09 ns | 3.37 ns | Decision deck |
 | ARM_FALLS | Falling edges that arm the chain | 1 | 1 | First EV after PD release |
+| RUN_RISES | Rising edges from the first low decision to RUN | 2 | 2 | The phase logic's design, held by the phase bench |
 | Q_CMP | Comparator charge a decision | 46.9 fC | 40.9 fC | High decisions, own supply |
 | Q_PHASE | Phase logic charge an edge | 89.3 fC | 72.6 fC | High decisions, own supply |
 | Q_OVERHEAD | Toggle charge beyond 2 q | 0.46 pC | 0.48 pC | Low decisions, stage supply |
@@ -77,7 +81,7 @@ I_PD is the power-down figure of the whole circuit at ff_hot (the README's resul
 The `model` bench (`signoff/include/model.toml`) runs `benches/model.py` once at tt. It copies three decks from `benches/` into its run folder, replaces their cell includes with the corner's header and netlist, and runs them with ngspice, two at a time:
 
 - `model_pump.sp` holds VOUT with a source at 1.9, 2.5, 2.9 and 3.1 V, and at 2.2 V with VDD 10% high, each behind its own clock drivers and doubler with PH toggling every 50 ns and the well kick running as in wake-up. It takes the charge of eight transfers into each source after four settling toggles, and the capacitance of the MIM rail that the whole-circuit benches use.
-- `model_phase.sp` has the phase logic, comparator, drivers, doubler and divider, each block on a supply of its own, with VOUT held by a source and the divider connected from the operating point on. VOUT sits 50 mV over the threshold, 50 mV under it, over it again, and then ramps from 2.94 to 3.06 V in 3.75 mV a decision. The deck gives the charge per edge and per decision, the idle stage current, the divider ratio and current, the charge, shape and overhead of four toggles, the delays of EV, HIGH and the comparator, and the threshold at the first high decision of the ramp.
+- `model_phase.sp` has the phase logic, comparator, level comparator with its supply tap, drivers, doubler and divider, each on a supply of its own (the level comparator and the tap on the stage's), with VOUT held by a source and the divider connected from the operating point on. VOUT sits 50 mV under the threshold from release, so that the first low decision releases the pump, over it for one decision, which clears the kick, under it for the toggles, over it for the quiescent charge, and then ramps from 2.94 to 3.06 V in 3.75 mV a decision. The deck gives the charge per edge and per decision, the idle stage current, the divider ratio and current, the charge, shape and overhead of four toggles, the delays of EV, HIGHQ and the comparator, and the threshold at the first high decision of the ramp.
 - `model_wakeup.sp` is the whole analog core released from PD at 10 uA into the 100 pF MIM rail, with `.options reltol=1e-4`, a 0.4 ns maximum step and the divider string started at 0 V. It stops when VOUT passes 2.9 V.
 
 The script fits the charge equation: C_EFF and V_DROP from the two points above the knee, V_TN and K_TN from the two below it. It checks the fit at the high-supply point and prints the worst error as `q_fit_error_pct`. It then writes the parameters, compiles the model with `benches/model_wakeup.sv`, runs the same wake-up (PD released 25 ns after a rising clock edge, 10 uA, with C_RAIL from the deck), lets the load fall to zero, and takes the supply current over six transfers after the first high decision. It exits non-zero if a deck, a measure, the compile or the model run fails.
@@ -86,25 +90,32 @@ The measurements live in `benches/model_pump.inc`, `model_phase.inc` and `model_
 
 ## Results at typical
 
-Command: `signoff sim signoff/alfpump.toml model --corner tt`, on the tree with the 5.9 pF doubler. The figures of the 5 pF doubler are in brackets, from a run on the tree of commit ad60dc5.
+Command: `signoff sim signoff/alfpump.toml model --corner tt --samples 0`, on the tree with the second control (low seen, RUN and the level-armed kick, `doc/notes/control-second-version.md`). The figures of the first control with the same 5.9 pF doubler are in brackets.
 
 | Figure | Value |
 |---|---|
-| `wakeup_transistor_us` | 1.291 (1.586) |
-| `wakeup_model_us` | 1.345 (1.638) |
-| `wakeup_error_pct` (row `model_wakeup`, at most 15%) | 4.20 (3.27) |
-| `threshold_v` (row `model_threshold`, 2.9875 to 3.0125 V) | 2.998 (2.998) |
-| `q_transfer_1v9_pc`, `2v5`, `2v9`, `3v1` | 5.105, 4.842, 3.975, 2.737 (4.238, 4.044, 3.341, 2.276) |
-| `q_transfer_vddhigh_pc` (2.2 V, 1.98 V supply) | 6.163 (5.131) |
-| `q_fit_error_pct` | 0.05 (0.52) |
-| `q_transfer_2v95_pc` (decision deck) | 3.720 (3.130) |
-| `cmp_delay_ns` at the threshold | 1.08 (1.11) |
-| `high_fall_ns`, `high_rise_ns` | 1.90, 2.28 (1.90, 2.28) |
-| `iq_model_ua`, no load | 3.27 (3.26) |
+| `wakeup_transistor_us` | 1.491 (1.291) |
+| `wakeup_model_us` | 1.587 (1.345) |
+| `wakeup_error_pct` (row `model_wakeup`, at most 15%) | 6.45 (4.20) |
+| `threshold_v` (row `model_threshold`, 2.9875 to 3.0125 V) | 3.002 (2.998) |
+| `cmp_offset_mv` | 0.25 (-1.05) |
+| `q_transfer_1v9_pc`, `2v5`, `2v9`, `3v1` | 5.086, 4.835, 3.949, 2.710 (5.105, 4.842, 3.975, 2.737) |
+| `q_transfer_vddhigh_pc` (2.2 V, 1.98 V supply) | 6.163 (6.163) |
+| `q_fit_error_pct` | 0.20 (0.05) |
+| `q_transfer_2v95_pc` (decision deck) | 3.694 (3.720) |
+| `q_overhead_pc` | 0.522 (0.46) |
+| `i_leak_na` | 31.5 (2.5) |
+| `cmp_delay_ns` at the threshold | 0.99 (1.08) |
+| `high_fall_ns`, `high_rise_ns` | 2.21, 2.29 (1.90, 2.28) |
+| `iq_model_ua`, no load | 3.31 (3.27) |
 
-The model reaches 2.85 V 54 ns after the transistors. The modelled no-load supply current of 3.27 uA is the phase logic (1.79 uA at 20 million edges a second), the comparator (0.94 uA), the divider's current taken twice from VDD (0.51 uA) and the toggles' overhead.
+Both wake-ups are about 200 ns longer than with the first control. The first decision now only sets the low-seen flag, and the pump starts on the second rising edge after it. The model reaches 2.85 V 96 ns after the transistors, about two transfers, where it was one transfer behind before. We have not traced the second one.
 
-HIGH moves 1.9 to 2.3 ns after the clock edge at tt and 3.0 to 3.8 ns at ss_cold_lowrc, measured on the CLK pin. The window of 3 to 15 ns that the architecture gives the sequencer does not hold at tt, and at ff_hot the model bench measures 1.37 to 1.61 ns, so the sequencer's constraints take 1 ns as the minimum (`doc/notes/high-timing-window.md`).
+The decision deck now holds the level comparator and the supply tap on the stage supply, so both land in the stage's figures. The tap draws about 19 nA at 1.8 V, most of the 29 nA rise in the idle current, and we take the rest to be the level comparator in reset. The level comparator decides on every low decision, and we take that to be most of the 0.06 pC rise in the overhead a toggle. Neither share was simulated on its own. The threshold moved up by 4 mV, within its row. The level comparator's input device loads FB and kicks it on each low decision, and we have not separated the two.
+
+HIGHQ moves 2.2 to 2.3 ns after the clock edge at tt in this deck, measured on the CLK pin. The phase bench measures it from GCLKB, the sequencer's clock, at 1.02 to 1.28 ns at ff_hot and 2.18 to 3.02 ns at ss_cold. The sequencer's constraints take 0.5 ns as the minimum and 8 ns as the maximum (`flow/alfpump_sequencer.sdc`). The first constraints of 3 to 15 ns did not hold the early side (`doc/notes/high-timing-window.md`).
+
+The records below come from the first control and were not rerun with the second.
 
 At ss_cold_lowrc the same bench (`signoff sim signoff/crossings/alfpump_model_corners.toml model --corner ss_cold_lowrc`, `make model-params`) gave 3.040 us for the transistors against 3.193 us for the model with the 5.9 pF doubler, an error of 5.0%, with a fit error of 3.1% at the high-supply point. With the 5 pF doubler it gave 3.887 us against 4.044 us, an error of 4.0%. The first run at that corner took the rail as 100 pF and gave 15.6%. The MIM rail is 89 pF there, and the model now takes the rail's capacitance from the deck.
 
@@ -161,5 +172,6 @@ With the 5 pF doubler, at 10 uA with the threshold high at ss_cold_lowrc, every 
 
 - The charge per transfer is taken with the well kick on, the wake-up condition. In regulation the kick is off, and at ss_cold_lowrc that gave about 5% more charge at 3.055 V with the 5 pF doubler, so the model is slightly pessimistic in regulation.
 - Between the knee and 2 VDD at ss_cold_lowrc the fit is a line through two points, and the high-supply point sits 3.1% off it.
-- I_PD is a bound, not a simulated figure at each corner.
+- I_PD is a bound, not a simulated figure at each corner. It predates the supply tap, which stays connected in power-down.
+- The level-armed kick is not modelled. Its charge is in Q_OVERHEAD, and the charge per transfer is taken with the kick on.
 - Decisions have no noise and no mismatch. The 3 sigma thresholds stand in for the mismatch.
