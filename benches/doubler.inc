@@ -35,18 +35,24 @@ let fwd_peak_mv = 1000*0.5*(worst_well + worst_under + abs(worst_well - worst_un
 print fwd_peak_mv
 
 * WAKE-UP
-* From PD release, first toggle included
+* From PD release, first toggle included, n+ drains against the wake-up supply
 meas tran t_wake when v(pdw)=0.5*vdd fall=1
 let wplate_a = v(xwake.ta) - v(xwake.nwa)
 let wplate_b = v(xwake.tb) - v(xwake.nwb)
 let wrail_a = v(voutw) - v(xwake.nwa)
 let wrail_b = v(voutw) - v(xwake.nwb)
+let wunder_a = v(vddw) - v(xwake.ta)
+let wunder_b = v(vddw) - v(xwake.tb)
 meas tran wbias_pa max wplate_a from=$&t_wake to=1.3u
 meas tran wbias_pb max wplate_b from=$&t_wake to=1.3u
 meas tran wbias_ra max wrail_a from=$&t_wake to=1.3u
 meas tran wbias_rb max wrail_b from=$&t_wake to=1.3u
+meas tran wbias_na max wunder_a from=$&t_wake to=1.3u
+meas tran wbias_nb max wunder_b from=$&t_wake to=1.3u
 let wake_plate = 0.5*(wbias_pa + wbias_pb + abs(wbias_pa - wbias_pb))
 let wake_rail = 0.5*(wbias_ra + wbias_rb + abs(wbias_ra - wbias_rb))
-let fwd_wake_mv = 1000*0.5*(wake_plate + wake_rail + abs(wake_plate - wake_rail))
+let wake_under = 0.5*(wbias_na + wbias_nb + abs(wbias_na - wbias_nb))
+let wake_well = 0.5*(wake_plate + wake_rail + abs(wake_plate - wake_rail))
+let fwd_wake_mv = 1000*0.5*(wake_well + wake_under + abs(wake_well - wake_under))
 meas tran vout_wake_end find v(voutw) at=1.29u
 print fwd_wake_mv vout_wake_end

@@ -41,7 +41,7 @@ ILW voutw 0 10u
 
 .tran 0.05n 1.3u
 .save v(vout) v(vdd) v(ph) v(ba) v(xdut.ta) v(xdut.tb) v(xdut.nwa) v(xdut.nwb) i(viout) i(vdd)
-+ v(voutw) v(xwake.ta) v(xwake.tb) v(xwake.nwa) v(xwake.nwb) v(pdw) v(kaw)
++ v(vddw) v(voutw) v(xwake.ta) v(xwake.tb) v(xwake.nwa) v(xwake.nwb) v(pdw) v(kaw)
 
 .control
 run

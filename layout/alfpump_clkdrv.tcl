@@ -220,11 +220,11 @@ proc leg {name sign} {
     foreach suffix {1 2} key {inner outer} side {-1 1} {
         set finger [dict get $at $key]
         device pfet_01v8_hvt ${name}po$suffix 2.5 $finger
-        device nfet_01v8 ${name}no$suffix 0.8 $finger
+        device nfet_01v8 ${name}no$suffix 0.6 $finger  ;# the slow plate fall
         pfet_source [expr {$finger + $side * $sign * 0.22}] 2.5
-        nfet_source [expr {$finger + $side * $sign * 0.22}] 0.8
+        nfet_source [expr {$finger + $side * $sign * 0.22}] 0.6
         pfet_drain [expr {$finger - $side * $sign * 0.22}] 2.5
-        nfet_drain [expr {$finger - $side * $sign * 0.22}] 0.8
+        nfet_drain [expr {$finger - $side * $sign * 0.22}] 0.6
         gate_column $finger
         gate_pads $finger
         mcon $finger $t2

@@ -3,7 +3,7 @@ Known-answer waveforms for the doubler settling and junction figures, worst last
 * The same waveforms as doubler_known.sp with the worst value last. TB now
 * sits 30 mV over VOUT and TA 10 mV, with 50 and 70 mV on the other edges. The
 * junctions peak at 110, 120, 130, 140, 150 and 360 mV (VDD over TB), and in
-* wake-up at 170, 180, 190 and 240 mV (VOUTW over NWB).
+* wake-up at 170, 180, 190, 240, 210 and 250 mV (VDDW over WTB).
 .param vdd=1.8
 
 VDD vdd 0 {vdd}
@@ -11,6 +11,7 @@ VOUT vout 0 3.0
 VPH ph 0 pulse(0 1.8 100n 1n 1n 49n 100n)
 VPDW pdw 0 pwl(0 1.8 300n 1.8 301n 0)
 VOUTW voutw 0 2.5
+VDDW vddw 0 1.7
 
 * PLATE AND WELL NODES
 .subckt doubler_nodes top_a top_b well_a well_b
@@ -35,11 +36,14 @@ VNWA nwa 0 pwl(0n 3 1199n 3 1200n 2.87 1210n 2.87 1211n 3 1400n 3)
 VNWB nwb 0 pwl(0n 3 1249n 3 1250n 2.86 1260n 2.86 1261n 3 1400n 3)
 
 XWAKE wta wtb wnwa wnwb doubler_nodes
-VWTA wta 0 pwl(0n 2.5 199n 2.5 200n 3.2 210n 3.2 211n 2.5 399n 2.5
+VWTA wta 0 pwl(0n 2.5 99n 2.5 100n 1.0 110n 1.0 111n 2.5 199n 2.5
++ 200n 3.2 210n 3.2 211n 2.5 399n 2.5
 + 400n 2.67 410n 2.67 411n 2.5 599n 2.5 600n 2.31 610n 2.31
-+ 611n 2.5 1400n 2.5)
++ 611n 2.5 799n 2.5 800n 1.49 810n 1.49 811n 2.5 1400n 2.5)
 VWTB wtb 0 pwl(0n 2.5 499n 2.5 500n 2.68 510n 2.68 511n 2.5 699n 2.5
-+ 700n 2.26 710n 2.26 711n 2.5 1349n 2.5 1350n 3.3 1360n 3.3
++ 700n 2.26 710n 2.26 711n 2.5 899n 2.5
++ 900n 1.45 910n 1.45 911n 2.5 1309n 2.5 1310n 1.0 1320n 1.0
++ 1321n 2.5 1349n 2.5 1350n 3.3 1360n 3.3
 + 1361n 2.5 1400n 2.5)
 VWNWA wnwa 0 pwl(0n 2.5 599n 2.5 600n 2.31 610n 2.31 611n 2.5 1400n 2.5)
 VWNWB wnwb 0 pwl(0n 2.5 699n 2.5 700n 2.26 710n 2.26 711n 2.5 1400n 2.5)
