@@ -1,6 +1,6 @@
 CONFIG := signoff/alfpump.toml
 CORNER ?= tt
-BENCHES := regulate powerdown startup doubler clkdrv cmp phase divider pdsw
+BENCHES := regulate powerdown startup modes doubler clkdrv cmp phase divider pdsw
 CONFIGS := $(wildcard signoff/*.toml)
 LAYOUTS := alfpump_doubler alfpump_clkdrv alfpump_cmp
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUTS)))

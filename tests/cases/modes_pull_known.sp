@@ -1,0 +1,83 @@
+Known-answer waveforms for the pull-down figures
+
+* PD falls through half the 1.8 V supply at 1.0005 us and rises again at 20.0005 us.
+* READY rises through 0.9 V at 3.0005 us. The load steps from 0 to 10 uA at 6 us and
+* passes 5 uA at 6.005 us. The pull switch closes at 10.0005 us and opens at 10.3005 us.
+
+* VOUT dips to 2.90 V at 5 us, before the step, and to 2.95 V at 6.2 us after it. The
+* pull takes it from 3.0 V at 10.0005 us to 2.0 V at 10.0305 us, so it reads 2.3333 V
+* 20 ns into the pull. From 2.0 V at 10.3005 us it ramps to 2.9 V at 12.3005 us and
+* passes 2.85 V 1.888889 us after the release.
+
+* KA rises at 2 us, before READY, twice in regulation (4 us and 8 us) and twice in the
+* recovery; PH toggles three times in regulation and twice after the pull. So 2 kick
+* edges and 3 toggles.
+
+* EV rises every 100 ns from 10.05 us, so the recovery's first decision starts at
+* 10.05025 us. From there the junctions peak at 210 (TA over NWA, at 10.1 us), 270
+* (TB over NWB), 120 and 130 mV (VOUT over the wells), and the drains at 150 and
+* 160 mV under VDD; larger pulses before the pull and after PD entry are passed over.
+* On the pull edge before that decision TB dips to 1.2 V, 600 mV under VDD.
+
+* From 20.001 us the supply takes back a triangle of 20 mA peak at 20.003 us that
+* ends at 20.021 us, 200 pC; a 50 mA pulse at 15 us comes before entry.
+
+VDD vdd 0 1.8
+VPD pd 0 pwl(0 1.8 1u 1.8 1.001u 0 20u 0 20.001u 1.8 21u 1.8)
+VREADY ready 0 pwl(0 0 3u 0 3.001u 1.8 20u 1.8 20.001u 0 21u 0)
+VPULL pull 0 pwl(0 0 10u 0 10.001u 1 10.3u 1 10.301u 0 21u 0)
+VOUT vout 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 6.1u 3 6.2u 2.95 6.3u 3
++ 10.0005u 3 10.0305u 2.0 10.3005u 2.0 12.3005u 2.9 12.5u 3 20u 3 20.1u 1.8 21u 1.8)
+VEV ev 0 pulse(0 1.8 10.05u 0.5n 0.5n 8n 100n)
+VOUTN outn 0 0
+VPH ph 0 pwl(0 0 1.5u 0 1.501u 1.8 4.5u 1.8 4.501u 0 5.5u 0 5.501u 1.8 7u 1.8 7.001u 0
++ 10.5u 0 10.501u 1.8 11u 1.8 11.001u 0 21u 0)
+
+* LOAD AND SUPPLY CURRENTS
+VLOAD loadtop 0 1
+VIL loadtop loadend 0
+ILOAD loadend 0 pwl(0 0 6u 0 6.01u 10u 21u 10u)
+VSUPPLY supplytop 0 0
+VIDD supplytop supplyend 0
+IRETURN 0 supplyend pwl(0 0 15u 0 15.001u 50m 15.002u 0 20.001u 0 20.003u 20m 20.021u 0 21u 0)
+
+* KICK, PLATE AND WELL NODES
+.subckt pump_nodes top_a top_b well_a well_b
+RTA top_a ta 1
+RTB top_b tb 1
+RNWA well_a nwa 1
+RNWB well_b nwb 1
+.ends
+
+.subckt top_nodes top_a top_b well_a well_b kick_a
+XPUMP top_a top_b well_a well_b pump_nodes
+RKA kick_a ka 1
+.ends
+
+XDUT ta tb nwa nwb kickin top_nodes
+VKA kickin 0 pwl(0 0 2u 0 2.001u 1.8 2.01u 1.8 2.011u 0 4u 0 4.001u 1.8 4.01u 1.8 4.011u 0
++ 8u 0 8.001u 1.8 8.01u 1.8 8.011u 0 10.5u 0 10.501u 1.8 10.51u 1.8 10.511u 0
++ 11u 0 11.001u 1.8 11.01u 1.8 11.011u 0 21u 0)
+VTA ta 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 5.499u 3 5.5u 3.5 5.51u 3.5 5.511u 3 6.1u 3
++ 6.2u 2.95 6.3u 3 10.0005u 3 10.0305u 2.0 10.099u 2.0 10.1u 2.21 10.11u 2.21 10.111u 2.0 10.3005u 2.0 12.3005u 2.9
++ 12.5u 3 13.499u 3 13.5u 1.65 13.51u 1.65 13.511u 3 20u 3 20.1u 1.8 20.5u 1.8 20.501u 1.0 20.51u 1.0 20.511u 1.8 21u 1.8)
+VTB tb 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 6.1u 3 6.2u 2.95 6.3u 3
++ 10.0005u 3 10.0305u 2.0 10.039u 2.0 10.04u 1.2 10.045u 1.2 10.046u 2.0 10.199u 2.0 10.2u 2.27 10.21u 2.27 10.211u 2.0 10.3005u 2.0 12.3005u 2.9
++ 12.5u 3 13.999u 3 14u 1.64 14.01u 1.64 14.011u 3 20u 3 20.1u 1.8 21u 1.8)
+VNWA nwa 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 6.1u 3 6.2u 2.95 6.3u 3
++ 10.0005u 3 10.0305u 2.0 10.3005u 2.0 12.3005u 2.9 12.5u 3 14.499u 3 14.5u 2.88 14.51u 2.88 14.511u 3
++ 20u 3 20.1u 1.8 21u 1.8)
+VNWB nwb 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 6.1u 3 6.2u 2.95 6.3u 3
++ 10.0005u 3 10.0305u 2.0 10.3005u 2.0 12.3005u 2.9 12.5u 3 14.999u 3 15u 2.87 15.01u 2.87 15.011u 3
++ 20u 3 20.1u 1.8 21u 1.8)
+
+.tran 0.5n 21u
+.control
+run
+let pulldown = 1
+let ev = v(ev)
+let outn = v(outn)
+let ph = v(ph)
+.include ../../benches/modes.inc
+.endc
+.end
