@@ -7,7 +7,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = [ROOT / "signoff/alfpump.limits.toml", ROOT / "signoff/alfpump.toml", ROOT / "signoff/include/blocks.toml",
-          ROOT / "signoff/include/model.toml"]
+          ROOT / "signoff/include/model.toml", ROOT / "signoff/include/modes.toml"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # Datasheet rows: the specification's row, the characteristic, the condition
@@ -51,7 +51,29 @@ PROJECT_ROWS = [
     ("flow_hold", "Sequencer hold slack, slow and fast", "", ""),
     ("flow_violations", "Sequencer routing, DRC, antenna and open violations", "", ""),
 ]
-CONDITIONS = {"iload=0": "no load", "iload=0.0": "no load", "iload=1e-05": "10 uA"}
+
+# Decisions and mode changes, for the README's third table
+MODES_ROWS = [
+    ("decisions", "Toggle errors, whole run", "no load", "no load"),
+    ("decisions", "Toggle errors, whole run", "10 uA", "10 uA"),
+    ("decisions_startup", "Toggle errors, supply ramp and wake-up", "10 uA", ""),
+    ("modes_ready_vout_late_reference", "Output when READY rises", "reference 0 us late", "ref 0"),
+    ("modes_ready_vout_late_reference", "Output when READY rises", "reference 2 us late", "ref 2"),
+    ("modes_ready_vout_late_reference", "Output when READY rises", "reference 10 us late", "ref 10"),
+    ("modes_headroom_late_reference", "Lowest VOUT - VDD after release", "reference 10 us late", "ref 10"),
+    ("modes_junction_late_reference", "Junction bias", "reference 10 us late", "ref 10"),
+    ("modes_headroom_late_clock", "Lowest VOUT - VDD after release", "clock 10 us late", "clock 10"),
+    ("modes_junction_late_clock", "Junction bias", "clock 10 us late", "clock 10"),
+    ("modes_kick_regulation", "Kick edges in regulation", "0 and 10 uA", "pull"),
+    ("modes_step_vout", "Lowest output after a 0 to 10 uA step", "in regulation", "pull"),
+    ("modes_junction_recovery", "Junction bias, every toggle of the recovery", "pull to 2.0 V", "pull"),
+    ("modes_recovery", "Recovery to 2.85 V after the pull", "10 uA", "pull"),
+    ("modes_toggles_pulldown", "Toggle errors, step and pull", "10 uA", "pull"),
+]
+CONDITIONS = {"iload=0": "no load", "iload=0.0": "no load", "iload=1e-05": "10 uA",
+              "ref_delay=0": "ref 0", "ref_delay=0.0": "ref 0", "ref_delay=2e-06": "ref 2",
+              "ref_delay=1e-05": "ref 10", "clock_delay=1e-05": "clock 10", "pulldown=1": "pull",
+              "pulldown=1.0": "pull"}
 
 
 def limits():
@@ -98,10 +120,10 @@ def values(path):
 
 
 def main():
-    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["project"]):
-        sys.exit("usage: characteristics.py build/signoff/alfpump/spec/values.csv [project]")
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["project"], ["modes"]):
+        sys.exit("usage: characteristics.py build/signoff/alfpump/spec/values.csv [project|modes]")
     specs, found = limits(), values(sys.argv[1])
-    rows = PROJECT_ROWS if sys.argv[2:] == ["project"] else ROWS
+    rows = {"project": PROJECT_ROWS, "modes": MODES_ROWS}.get(sys.argv[2] if sys.argv[2:] else "", ROWS)
     print("| Characteristic | Condition | Limit | tt | ss_cold | ff_hot |")
     print("|---|---|---|---|---|---|")
     for row, label, condition, load in rows:

@@ -9,7 +9,8 @@ added three cases (S1 to S3). After the first circuit landed, the changed plan
 was read by one more reviewer given only the requirements and the changed plan
 (W1 to W5). Each row below gives the failing case, its severity, the fix or the
 reason there is none yet, and the bench or run that covers it. Rows, figures and
-corners are those of ``signoff/alfpump.toml``.
+corners are those of ``signoff/alfpump.toml``. The second version of the plan and
+the control built for it are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +210,186 @@ corners are those of ``signoff/alfpump.toml``.
      - No fix: this needs a load far beyond the 10 uA of the specification.
        The note and the README state it.
      - None; outside the specified load
+
+Second version
+--------------
+
+The landed core was read again with its results, by reviewers who ran short
+decks of their own beside the sign-off runs (T1 to T11), and the second version of
+the plan by one more (U1 to U5). The control built for it, with its sizes
+(``doc/notes/control-second-version.md``), was then read by one reviewer given
+only the requirements, the plan and that note, who worked cases by hand and in
+small decks of generic gates (C1 to C6). Items whose fix belongs to the self-timed
+evaluate, the adaptive decision rate or the second power stage are open and
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - At reltol=1e-3, trtol=0.7 and a 1 ns step a phase flop toggled with its
+       clock low in one ff_hot mismatch sample (88.5 mV of ripple), and a
+       sequencer flop flipped in a late-clock run. No figure counted decisions.
+     - serious
+     - Every whole-circuit run counts toggles against low decisions
+       (``benches/decisions.inc``), and the decks are back at reltol=1e-4 with
+       a 0.4 ns step (``benches/numerics.inc``).
+     - ``decisions`` (both loads, every corner), ``decisions_mismatch`` (every
+       sample at ss_cold and ff_hot), ``decisions_startup``,
+       ``modes_decisions``
+   * - T2
+     - Ripple with mismatch at ff_hot reaches 60.2 to 63.4 mV in one or two of
+       ten samples, 11 mV of it drift while FB relaxes after reconnect.
+     - serious
+     - Open: the second power stage and the divider's reconnect.
+     - ``alfpump-mismatch:ripple:ff_hot`` in ``signoff/pending``
+   * - T3
+     - At ff, 1.62 V, 85 C the pump gives 9.43 uA at 3.055 V, and READY never
+       comes with the threshold 3 sigma high.
+     - serious
+     - Open: the second power stage.
+     - ``alfpump_crossings:spec:doubler_strength_high_threshold`` in
+       ``signoff/pending``
+   * - T4
+     - After READY a VOUT pulled down was pumped back with the junctions
+       forward-biased, 0.77 V from 2.0 V at tt.
+     - serious
+     - A level comparator on every low decision arms the kick while VOUT is
+       under 1.455 VDD, and a high decision after a low one clears it.
+     - ``modes_junction`` on the pull-down case at tt, ss_cold, ff_hot and
+       ff, 1.98 V, -40 C; ``phase_kick``
+   * - T5
+     - A reference late at PD release gave a first decision high, READY at
+       VOUT = VDD and the kick cleared.
+     - serious
+     - SEEN, set only by a comparator low decision, qualifies HIGH (HIGHQ)
+       for READY and for clearing the kick.
+     - ``modes_ready_vout`` with the reference 0, 2 and 10 us late;
+       ``phase_seen``, ``phase_early_high``; the sequencer bench's late
+       reference case; the planted fault ``phase_ready_without_low``
+   * - T6
+     - With PD low and no clock VOUT sank to VDD - 0.73 V through the PD
+       switch with its junction forward.
+     - serious
+     - The PD switch stays on until the first low decision. A clock that
+       stops after READY stays an integration rule in the datasheet.
+     - ``modes_headroom`` with the clock 10 us late
+   * - T7
+     - The charge switches' n+ drains reached 0.40 to 0.41 V in wake-up at
+       ff_hot, and no figure had them.
+     - serious
+     - The n+ drains are in every junction figure; the plate drivers' pull-down
+       is 1.2 um, so the falling plate is slower (``doc/notes/doubler-ndrain-junction.md``).
+       Through the supply ramp the top plates rest about 0.41 V under VDD in
+       power-down, which is open.
+     - ``doubler_junction``, ``doubler_junction_wake``,
+       ``doubler_junction_ramp`` (open, ``doc/attempts/``), ``modes_junction``
+   * - T8
+     - Quiescent current 3.43 uA, two thirds of it the RC-timed EV and a
+       fixed 20 MHz decision rate; the EV width leaves its window once the
+       resistor's temperature coefficient is applied.
+     - serious
+     - Open: the self-timed evaluate and the adaptive rate.
+     - ``phase_charge``, ``cmp_charge``, ``phase-ev-tempco``, ``iq_stretch``
+       in ``signoff/pending``
+   * - T9
+     - The comparator's pair has no dummies and its offset sigma rests on ten
+       samples.
+     - minor
+     - Open: the comparator drawn again.
+     - ``cmp_offset_mismatch`` in ``signoff/pending``
+   * - T10
+     - The comparator's noise is not estimated.
+     - minor
+     - Open.
+     - ``cmp-noise`` in ``signoff/pending``
+   * - T11
+     - PD entry returns about 117 pC into VDD with a 3.4 mA peak, and the
+       model set VOUT to VDD at once.
+     - minor
+     - Stated in the datasheet from the modes bench.
+     - ``modes.q_return_pc`` and ``modes.i_return_ma`` (printed)
+   * - U1
+     - A kick armed by a burst would run in regulation at 1.62 V and cost
+       15 points of efficiency.
+     - serious
+     - The kick is armed by the level against VDD, which regulation never
+       reaches at any supply.
+     - ``modes_kick_regulation`` (kick edges a toggle, 0), ``efficiency``
+   * - U2
+     - A kick re-armed by a second low decision leaves the first toggle after
+       a droop unprotected.
+     - serious
+     - The level comparator decides inside the EV of the low decision that
+       toggles.
+     - ``modes_junction`` on the pull-down case; ``phase_kick_lead``
+   * - U3
+     - A self-timed EV that falls before HIGH has risen clocks a toggle on a
+       high decision.
+     - serious
+     - Open: the self-timed evaluate. The toggle clock is now
+       nor(EV, HIGH, RUNB).
+     - ``phase_toggles``; ``phase-ev-tempco`` in ``signoff/pending``
+   * - U4
+     - With the PD switch released at ARMED and the reference late, VOUT sinks
+       at 0.1 V/us at 10 uA.
+     - serious
+     - The switch is held until the first low decision, the divider connects
+       at ARM1, and the plates wait for RUN.
+     - ``modes_headroom`` with the reference late; ``pdsw_release``
+   * - U5
+     - "READY after a low and then a high" cannot be built from HIGH, which
+       PD presets low.
+     - serious
+     - SEEN from the comparator's OUTN.
+     - ``phase_seen``; the sequencer bench's late reference case
+   * - C1
+     - HIGHQ = nor(LOW, SEENB) pulsed to 1.3 to 1.7 V on the first low decision
+       after high ones, which would clear the kick.
+     - serious
+     - HIGHQ = HIGH and SEEN: HIGH falls one gate after OUTN, SEEN rises two
+       gates after it.
+     - ``phase_early_high``; ``phase_kick``
+   * - C2
+     - Releasing the toggle flop's reset at RUN races its clock once EV ends
+       on the decision.
+     - serious
+     - The flop keeps PDB on its reset, and the toggle clock is
+       nor(EV, HIGH, RUNB), which RUNB moves only while EV is high.
+     - ``phase_first_toggle``, ``phase_hold_before_run``
+   * - C3
+     - RUN one edge after SEEN released the first plate about 48 ns after
+       SEEN, against 50 ns for the switch to turn off.
+     - minor
+     - RUN two rising edges after SEEN, at least 150 ns.
+     - ``phase_run_early``, ``phase_run_late``, ``pdsw_release``
+   * - C4
+     - The supply tap in 1.2 Mohm units with the second comparator would take
+       the power-down current to about 225 nA at ff_hot.
+     - serious
+     - The tap is 45 Mohm in all, 25 nA at ff_hot in the pdsw bench.
+     - ``ipd``, ``phase_ipd``
+   * - C5
+     - A trip at 2.86 V at 1.98 V leaves recovery toggles near 2.9 V unkicked,
+       where the plan reported 0.4 V crossed.
+     - serious
+     - Held VOUT at tt, 1.98 V and -40 C crosses 0.4 V near 2.82 V on the
+       present stage, and the trip is raised to 1.455 VDD (2.88 V). The
+       recovery case prints every toggle's bias.
+     - ``modes_junction`` on the pull-down case at ff, 1.98 V, -40 C
+   * - C6
+     - The level comparator's input adds up to 12 fF to FB, outside the
+       divider's compensation.
+     - minor
+     - The divider bench now carries both inputs on FB. Its bottom capacitors
+       as drawn leave the error after reconnect within 1.6 mV at VOUT, so they
+       stay.
+     - ``divider_settle``; the divider bench's FB error 2, 5 and 10 us after
+       reconnect
+

@@ -3,20 +3,23 @@
 Alfpump is a regulated charge-pump boost macro for the SKY130 process. It raises a 1.62 to 1.98 V supply to a 3.0 V rail for the gates of analog multiplexer and sampling switches. A cross-coupled voltage doubler is regulated by pulse skipping: a StrongARM comparator compares a divided copy of VOUT with a 1.2 V reference on both edges of the 10 MHz clock, and each "low" decision toggles the pump phase once. It draws microamps in regulation and only leakage in power-down, where a PMOS switch holds VOUT at VDD.
 
 ```
- CLK --> clock gate --> arming --> edge pulse EV --> decision latch --> phase toggle --> clock drivers --> doubler --> VOUT
-  PD --/  (first gate)   (2 flops)   (both edges)         ^     |                         ^        |  (2 x 5.9 pF MIM,  |
-                             |                            |     +--> KICK latch --------->+        +-> kick  switched  |
-                             +--> ARMED (plates low until armed) ------------------------>+            wells)          |
- VREF --+-- 2.5 pF ------------------> StrongARM <--- FB --- divider 6:4, res_xhigh_po, MIM compensated <-- disconnect
-                                                                                                                   |
-  PD --> level shifter on VOUT --> divider disconnect, PD switch (VOUT to VDD) ------------------------------------+
+ CLK --> clock gate --> arming (ARM1, ARMED) --> edge pulse EV --> decision latch --> phase toggle --> clock drivers --> doubler --> VOUT
+  PD --/  (first gate)        |                                    |  HIGH, SEEN  ^      ^            ^   (2 x 5.9 pF MIM,  |
+                              |                                    +-> HIGHQ     RUN    +-- KICKB ---+    switched wells)  |
+ VREF --+-- 2.5 pF ---------------------> StrongARM <--- FB --- divider 6:4, res_xhigh_po, MIM compensated <-- disconnect
+                              |                OUTN --> level comparator (FB against VSUP = 0.582 VDD) --> kick latch      |
+                              +--> ARM1 connects the divider                                                              |
+  SEEN --> level shifter on VOUT --> PD switch (VOUT to VDD), on until the first low decision -----------------------------+
 
- gated clock GCLKB, HIGH, PD --> sequencer (reset synchroniser, both-edge sample, clock stop) --> READY
+ gated clock GCLKB, HIGHQ, PD --> sequencer (reset synchroniser, both-edge sample, clock stop) --> READY
 ```
+Each transfer switch of the doubler sits in an n-well of its own. A small switch holds the well on VOUT, and a 0.3 pF kick lifts the well ahead of its rising top plate whenever a toggle would otherwise forward-bias a junction (`doc/notes/doubler-switched-wells.md`). The kick is set by PD and by a second StrongARM, which decides on every low decision whether VOUT is under 1.455 VDD, and it is cleared by a high decision that follows a low one. In regulation it stays off at every supply.
 
-Each transfer switch of the doubler sits in an n-well of its own. A small switch holds the well on VOUT, and in wake-up, until the first regulated decision, a 0.3 pF kick lifts the well ahead of its rising top plate, so that no junction forward-biases by more than about 0.3 V (`doc/notes/doubler-switched-wells.md`).
+The loop itself releases the macro from power-down (`doc/notes/control-second-version.md`). The divider connects one clock edge before the first decision. The PD switch stays on, holding VOUT at VDD, until the comparator has made a real low decision (SEEN), which shows that the reference is up. The plates and the toggles wait for RUN, two rising clock edges later, by which time the switch is off. A late reference or a late clock therefore leaves VOUT at VDD and READY low.
 
-A small wake-up sequencer in the kit's standard cells raises READY after the first high decision that follows a release of PD. It is clocked from the phase block's gated clock, so no edge reaches it in power-down, it samples the decision latch on both clock edges, and once READY is set an OR gate holds its clock high until PD. The RTL is `rtl/alfpump_sequencer.sv`. The whole-circuit `regulate` and `powerdown` benches hold its synthesised netlist at transistor level, so that its current counts, and `startup` runs the RTL through d_cosim.
+A small wake-up sequencer in the kit's standard cells raises READY on the first high decision that follows a low one since PD fell (HIGHQ). It is clocked from the phase block's gated clock, so no edge reaches it in power-down, it samples HIGHQ on both clock edges, and once READY is set an OR gate holds its clock high until PD. The RTL is `rtl/alfpump_sequencer.sv`. The whole-circuit `regulate` and `powerdown` benches hold its synthesised netlist at transistor level, so that its current counts, and `startup` and `modes` run the RTL through d_cosim.
+
+Every whole-circuit run counts its toggles against its low decisions (`toggle_errors`), and the count must be 0 in every run and every mismatch sample. The decks run at reltol=1e-4 with a 0.4 ns step, because looser settings let a transistor-level flop change state between clock edges in one sample without any error (`benches/numerics.inc`).
 
 The circuit is hand-written SPICE on the kit's devices, one block a file in `cells/`. The top level `alfpump` only wires the blocks. The doubler, the clock drivers and the comparator are drawn by Magic scripts in `layout/`, and every row of `signoff/alfpump.toml` runs on their extracted netlists.
 
@@ -94,12 +97,13 @@ The pictures are made by `make plots` (`doc/plot_layout.py`, KLayout) from the G
 | Cell | Contents |
 |---|---|
 | `alfpump_doubler` | Two 5.9 pF cap_mim_m3_1 flying capacitors, cross-coupled nfet_g5v0d10v5 charge switches (p-well and deep n-well on VDD), cross-coupled pfet_g5v0d10v5 transfer switches in switched n-wells, well switches and 0.3 pF kick capacitors |
-| `alfpump_clkdrv` | Matched phase split, two plate drivers with about 5 ns plate edges whose predrivers hold the plates low until ARMED, and the kick gates |
-| `alfpump_phase` | Clock gate, two-flop arming chain, EV pulse on both clock edges, decision latch, phase toggle, KICK latch |
-| `alfpump_cmp` | StrongARM comparator, NMOS input pair |
+| `alfpump_clkdrv` | Matched phase split, two plate drivers with about 5 ns plate edges whose predrivers hold the plates low until RUN, and the kick gates |
+| `alfpump_phase` | Clock gate, two-flop arming chain, EV pulse on both clock edges, decision latch, low-seen latch and HIGHQ, RUN, phase toggle, kick latch |
+| `alfpump_cmp` | StrongARM comparator, NMOS input pair; a second instance is the kick's level comparator |
 | `alfpump_divider` | 6:4 res_xhigh_po divider with MIM compensation behind a pfet_g5v0d10v5 disconnect |
-| `alfpump_pdsw` | Level shifter on VOUT, PD switch from VOUT to VDD |
-| `alfpump_sequencer` | SystemVerilog (`rtl/`): two-flop reset synchroniser, falling-edge sample of HIGH, READY flop, OR-gate clock stop. Synthesised to sky130_fd_sc_hd by `make sequencer`, routed by the stock OpenROAD flow (`flow/`) |
+| `alfpump_suptap` | Compensated res_xhigh_po tap at 0.582 VDD for the level comparator |
+| `alfpump_pdsw` | Two level shifters on VOUT (divider disconnect from ARM1, PD switch from SEEN), PD switch from VOUT to VDD |
+| `alfpump_sequencer` | SystemVerilog (`rtl/`): two-flop reset synchroniser, falling-edge sample of HIGHQ, READY flop, OR-gate clock stop. Synthesised to sky130_fd_sc_hd by `make sequencer`, routed by the stock OpenROAD flow (`flow/`) |
 
 The real-number model `model/alfpump_model.sv` follows pulse skipping, load steps and wake-up, with its parameters taken from block simulations by the `model` bench (`doc/model.md`).
 
@@ -113,7 +117,7 @@ The real-number model `model/alfpump_model.sv` follows pulse skipping, load step
 | CLK | input | VDD logic | 10 MHz clock |
 | VREF | input | 1.2 V | Reference, high impedance, 2.5 pF on chip |
 | PD | input | VDD logic | Power-down, active high, asynchronous. Must be high while VDD ramps |
-| READY | output | VDD logic | High from the first regulated decision after PD release until PD rises |
+| READY | output | VDD logic | High from the first high decision that follows a low one after PD release, until PD rises |
 
 ## Use
 
@@ -126,7 +130,7 @@ On a fresh machine:
 
 | Target | Runs |
 |---|---|
-| `make bench-doubler CORNER=ff_hot` | One bench at one corner (regulate, powerdown, startup, doubler, clkdrv, cmp, phase, divider, pdsw) |
+| `make bench-doubler CORNER=ff_hot` | One bench at one corner (regulate, powerdown, startup, modes, doubler, clkdrv, cmp, phase, divider, pdsw) |
 | `make layout`, `make plots` | The GDS of the drawn blocks into `build/gds/`, and their pictures |
 | `make sequencer` | The sequencer's synthesised netlist and its Icarus build for d_cosim, from the RTL |
 | `make sequencer-bench`, `make flow` | The sequencer's bench and reset test, and its run through the stock OpenROAD flow |

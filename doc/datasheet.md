@@ -98,18 +98,26 @@ The doubler, the clock drivers and the comparator are drawn by Magic scripts fro
 
 ## Wake-up and READY
 
-- PD blocks the clock at the first gate, resets the arming chain and the decision latch, opens the divider and turns on the switch that holds VOUT at VDD.
-- On PD release the arming chain absorbs a runt clock pulse, and the first decision comes on the second or third clock edge. Until the first high decision the pump runs at every edge, and a kick capacitor lifts each transfer switch's well ahead of its top plate.
-- The sequencer releases its reset through two flops on the gated clock and samples HIGH on both edges. The first high decision after that raises READY, and the sequencer then stops its own clock. PD clears READY at once.
-- READY rises when VOUT has first reached its threshold, so VOUT is inside its band when READY rises. READY is a wake-up flag and not a power-good monitor: a load that pulls VOUT down after READY does not clear it.
+- PD blocks the clock at the first gate, resets the arming chain, the low-seen flag and the decision latch, opens the divider and turns on the switch that holds VOUT at VDD.
+- On PD release the arming chain absorbs a runt clock pulse. The divider connects on the first armed edge (ARM1), and the first decision comes one edge later.
+- The PD switch stays on until the comparator makes a real low decision (SEEN). The plates and the toggles then wait for RUN, two rising clock edges later, by which time the switch is off. From then on every low decision toggles the pump once.
+- The kick lifts each transfer switch's well ahead of its top plate from PD until a high decision that follows a low one, and again on any low decision that finds VOUT under 1.455 VDD.
+- The sequencer releases its reset through two flops on the gated clock and samples HIGHQ, a high decision qualified by SEEN, on both edges. The first such decision raises READY, and the sequencer then stops its own clock. PD clears READY at once.
+- READY rises when VOUT has first come up to its threshold, so VOUT is inside its band when READY rises. READY is a wake-up flag and not a power-good monitor: a load that pulls VOUT down after READY does not clear it.
+
+## Mode changes
+
+MODES_TABLE
 
 ## Integration rules
 
-- PD must be high while VDD ramps. The chip's own reset holds it there. With PD low during the ramp, the sequencer and the level shifter on VOUT start in an unknown state.
-- READY needs the clock. The pump, the comparator and the sequencer act only on CLK edges, so READY comes only once CLK runs.
-- Place the 100 pF rail capacitor close to VOUT. The ripple goes about inversely with it and the wake-up time in proportion. At ff_hot the ripple is 55 mV with 100 pF, so by that scaling it would pass 60 mV below about 92 pF.
+- PD must be high while VDD ramps. The chip's own reset holds it there. With PD low during the ramp, the sequencer and the level shifters on VOUT start in an unknown state.
+- The reference and the clock should be running before PD falls. If the reference comes late, the first decisions are high, the PD switch keeps VOUT at VDD and READY stays low until the reference is up and the output has been pumped into its band. If the clock comes late, nothing arms, and VOUT again stays at VDD.
+- CLK must run whenever PD is low. A clock that has not started yet leaves VOUT held at VDD by the PD switch (the modes bench with the clock 10 us late). A clock that stops after RUN leaves the PD switch off and READY high while the load discharges the rail; on the first control a review run of that case saw VOUT sink to VDD - 0.73 V at 10 uA with the PD switch's junction forward, and the present control has not been run there. Raise PD before stopping the clock.
+- Place the 100 pF rail capacitor close to VOUT. The ripple goes about inversely with it and the wake-up time in proportion.
 - Drive VREF from a source of at most about 10 kohm. The 2.5 pF on chip equals the capacitance on the feedback node, so a comparator kick stays common-mode. With 10 kohm the reference recovers from a kick with a 25 ns time constant, two time constants before the next decision, and a higher source impedance leaves more of the kick on it.
-- The load must stay within 10 uA. The wake-up kick runs only until the first regulated decision, so a load that later pulls VOUT below about 2.4 V would forward-bias the transfer switches' junctions until the next power-down.
+- PD entry returns the rail's charge above VDD into VDD through the PD switch: RETURN_TEXT.
+- The load must stay within 10 uA. A VOUT pulled down by an overload is pumped back with the kick armed, but a pull of the rail by about a volt within tens of nanoseconds forward-biases a transfer switch's junction on the edge itself, before any toggle (PULL_EDGE_TEXT).
 
 ## Unmet and pending figures
 
