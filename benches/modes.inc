@@ -76,29 +76,29 @@ else
   let recovery_us = (t_recovered - t_free)*1e6
 
   * JUNCTIONS IN THE RECOVERY
-  * Every toggle from the first decision after the pull edge to PD entry. The edge
-  * itself, before that decision, is taken apart: a top plate high at the pull stays
-  * near VDD plus a threshold, where its transfer switch stops, above a well that
-  * follows VOUT down.
+  * Every toggle from the first one after the pull edge to PD entry. The edge itself,
+  * up to that toggle, is taken apart: a top plate high at the pull stays near VDD
+  * plus a threshold, where its transfer switch stops, above a well that follows VOUT
+  * down, until the next toggle takes its bottom plate down.
   let t_pull_edge = t_pull + 20n
-  meas tran t_recovery_ev when ev=$&mode_level rise=1 td=$&t_pull_edge
-  meas tran pull_pa max plate_a from=$&t_recovery_ev to=$&t_entry
-  meas tran pull_pb max plate_b from=$&t_recovery_ev to=$&t_entry
-  meas tran pull_ra max rail_a from=$&t_recovery_ev to=$&t_entry
-  meas tran pull_rb max rail_b from=$&t_recovery_ev to=$&t_entry
-  meas tran pull_na max under_a from=$&t_recovery_ev to=$&t_entry
-  meas tran pull_nb max under_b from=$&t_recovery_ev to=$&t_entry
+  meas tran t_recovery_toggle when ph=$&mode_level cross=1 td=$&t_pull_edge
+  meas tran pull_pa max plate_a from=$&t_recovery_toggle to=$&t_entry
+  meas tran pull_pb max plate_b from=$&t_recovery_toggle to=$&t_entry
+  meas tran pull_ra max rail_a from=$&t_recovery_toggle to=$&t_entry
+  meas tran pull_rb max rail_b from=$&t_recovery_toggle to=$&t_entry
+  meas tran pull_na max under_a from=$&t_recovery_toggle to=$&t_entry
+  meas tran pull_nb max under_b from=$&t_recovery_toggle to=$&t_entry
   let pull_plate = 0.5*(pull_pa + pull_pb + abs(pull_pa - pull_pb))
   let pull_rail = 0.5*(pull_ra + pull_rb + abs(pull_ra - pull_rb))
   let pull_well = 0.5*(pull_plate + pull_rail + abs(pull_plate - pull_rail))
   let pull_under = 0.5*(pull_na + pull_nb + abs(pull_na - pull_nb))
   let junction_pull_mv = 1000*0.5*(pull_well + pull_under + abs(pull_well - pull_under))
-  meas tran edge_pa max plate_a from=$&t_pull to=$&t_recovery_ev
-  meas tran edge_pb max plate_b from=$&t_pull to=$&t_recovery_ev
-  meas tran edge_ra max rail_a from=$&t_pull to=$&t_recovery_ev
-  meas tran edge_rb max rail_b from=$&t_pull to=$&t_recovery_ev
-  meas tran edge_na max under_a from=$&t_pull to=$&t_recovery_ev
-  meas tran edge_nb max under_b from=$&t_pull to=$&t_recovery_ev
+  meas tran edge_pa max plate_a from=$&t_pull to=$&t_recovery_toggle
+  meas tran edge_pb max plate_b from=$&t_pull to=$&t_recovery_toggle
+  meas tran edge_ra max rail_a from=$&t_pull to=$&t_recovery_toggle
+  meas tran edge_rb max rail_b from=$&t_pull to=$&t_recovery_toggle
+  meas tran edge_na max under_a from=$&t_pull to=$&t_recovery_toggle
+  meas tran edge_nb max under_b from=$&t_pull to=$&t_recovery_toggle
   let edge_plate = 0.5*(edge_pa + edge_pb + abs(edge_pa - edge_pb))
   let edge_rail = 0.5*(edge_ra + edge_rb + abs(edge_ra - edge_rb))
   let edge_well = 0.5*(edge_plate + edge_rail + abs(edge_plate - edge_rail))

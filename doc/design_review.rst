@@ -241,8 +241,8 @@ listed in ``signoff/pending``.
        (``benches/decisions.inc``), and the decks are back at reltol=1e-4 with
        a 0.4 ns step (``benches/numerics.inc``).
      - ``decisions`` (both loads, every corner), ``decisions_mismatch`` (every
-       sample at ss_cold and ff_hot), ``decisions_startup``,
-       ``modes_decisions``
+       sample at ss_cold and ff_hot), ``decisions_startup``, and the modes bench's
+       toggle rows
    * - T2
      - Ripple with mismatch at ff_hot reaches 60.2 to 63.4 mV in one or two of
        ten samples, 11 mV of it drift while FB relaxes after reconnect.
@@ -262,15 +262,16 @@ listed in ``signoff/pending``.
      - serious
      - A level comparator on every low decision arms the kick while VOUT is
        under 1.455 VDD, and a high decision after a low one clears it.
-     - ``modes_junction`` on the pull-down case at tt, ss_cold, ff_hot and
-       ff, 1.98 V, -40 C; ``phase_kick``
+     - ``modes_junction_recovery`` at tt, ss_cold and ff_hot, and
+       ``modes_junction_recovery_cold`` at ff, 1.98 V, -40 C; ``phase_kick``
    * - T5
      - A reference late at PD release gave a first decision high, READY at
        VOUT = VDD and the kick cleared.
      - serious
      - SEEN, set only by a comparator low decision, qualifies HIGH (HIGHQ)
        for READY and for clearing the kick.
-     - ``modes_ready_vout`` with the reference 0, 2 and 10 us late;
+     - ``modes_ready_vout_late_reference`` with the reference 0 and 2 us late
+       at every corner and 10 us late at tt;
        ``phase_seen``, ``phase_early_high``; the sequencer bench's late
        reference case; the planted fault ``phase_ready_without_low``
    * - T6
@@ -279,7 +280,7 @@ listed in ``signoff/pending``.
      - serious
      - The PD switch stays on until the first low decision. A clock that
        stops after READY stays an integration rule in the datasheet.
-     - ``modes_headroom`` with the clock 10 us late
+     - ``modes_headroom_late_clock``
    * - T7
      - The charge switches' n+ drains reached 0.40 to 0.41 V in wake-up at
        ff_hot, and no figure had them.
@@ -289,7 +290,7 @@ listed in ``signoff/pending``.
        Through the supply ramp the top plates rest about 0.41 V under VDD in
        power-down, which is open.
      - ``doubler_junction``, ``doubler_junction_wake``,
-       ``doubler_junction_ramp`` (open, ``doc/attempts/``), ``modes_junction``
+       ``doubler_junction_ramp`` (open, ``doc/attempts/``), the modes bench's junction rows
    * - T8
      - Quiescent current 3.43 uA, two thirds of it the RC-timed EV and a
        fixed 20 MHz decision rate; the EV width leaves its window once the
@@ -314,7 +315,7 @@ listed in ``signoff/pending``.
        model set VOUT to VDD at once.
      - minor
      - Stated in the datasheet from the modes bench.
-     - ``modes.q_return_pc`` and ``modes.i_return_ma`` (printed)
+     - ``modes.q_return_pc`` and ``modes.i_return_peak_ma`` (printed)
    * - U1
      - A kick armed by a burst would run in regulation at 1.62 V and cost
        15 points of efficiency.
@@ -328,7 +329,7 @@ listed in ``signoff/pending``.
      - serious
      - The level comparator decides inside the EV of the low decision that
        toggles.
-     - ``modes_junction`` on the pull-down case; ``phase_kick_lead``
+     - ``modes_junction_recovery``; ``phase_kick_lead``
    * - U3
      - A self-timed EV that falls before HIGH has risen clocks a toggle on a
        high decision.
@@ -342,7 +343,7 @@ listed in ``signoff/pending``.
      - serious
      - The switch is held until the first low decision, the divider connects
        at ARM1, and the plates wait for RUN.
-     - ``modes_headroom`` with the reference late; ``pdsw_release``
+     - ``modes_headroom_late_reference``; ``pdsw_release``
    * - U5
      - "READY after a low and then a high" cannot be built from HIGH, which
        PD presets low.
@@ -382,7 +383,7 @@ listed in ``signoff/pending``.
      - Held VOUT at tt, 1.98 V and -40 C crosses 0.4 V near 2.82 V on the
        present stage, and the trip is raised to 1.455 VDD (2.88 V). The
        recovery case prints every toggle's bias.
-     - ``modes_junction`` on the pull-down case at ff, 1.98 V, -40 C
+     - ``modes_junction_recovery_cold`` at ff, 1.98 V, -40 C
    * - C6
      - The level comparator's input adds up to 12 fF to FB, outside the
        divider's compensation.

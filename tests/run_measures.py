@@ -154,7 +154,7 @@ KNOWN = {
         "pull_na": (0.15, 1e-4, False),
         "pull_nb": (0.16, 1e-4, False),
         "junction_pull_mv": (270.0, 0.01, False),
-        "t_recovery_ev": (10.05025e-6, 1e-12, False),
+        "t_recovery_toggle": (10.0805e-6, 1e-12, False),
         "edge_nb": (0.6, 1e-4, False),
         "junction_pull_edge_mv": (600.0, 0.01, False),
         "q_return_pc": (200.0, 0.001, True),

@@ -13,11 +13,11 @@ Known-answer waveforms for the pull-down figures
 * recovery; PH toggles three times in regulation and twice after the pull. So 2 kick
 * edges and 3 toggles.
 
-* EV rises every 100 ns from 10.05 us, so the recovery's first decision starts at
-* 10.05025 us. From there the junctions peak at 210 (TA over NWA, at 10.1 us), 270
+* PH first toggles after the pull at 10.08 us and crosses 0.9 V at 10.0805 us. From
+* there the junctions peak at 210 (TA over NWA, at 10.1 us), 270
 * (TB over NWB), 120 and 130 mV (VOUT over the wells), and the drains at 150 and
 * 160 mV under VDD; larger pulses before the pull and after PD entry are passed over.
-* On the pull edge before that decision TB dips to 1.2 V, 600 mV under VDD.
+* On the pull edge before that toggle TB dips to 1.2 V, 600 mV under VDD.
 
 * From 20.001 us the supply takes back a triangle of 20 mA peak at 20.003 us that
 * ends at 20.021 us, 200 pC; a 50 mA pulse at 15 us comes before entry.
@@ -31,7 +31,7 @@ VOUT vout 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 6.1u 3 6.2u 2.95 6.3u 3
 VEV ev 0 pulse(0 1.8 10.05u 0.5n 0.5n 8n 100n)
 VOUTN outn 0 0
 VPH ph 0 pwl(0 0 1.5u 0 1.501u 1.8 4.5u 1.8 4.501u 0 5.5u 0 5.501u 1.8 7u 1.8 7.001u 0
-+ 10.5u 0 10.501u 1.8 11u 1.8 11.001u 0 21u 0)
++ 10.08u 0 10.081u 1.8 11u 1.8 11.001u 0 21u 0)
 
 * LOAD AND SUPPLY CURRENTS
 VLOAD loadtop 0 1

@@ -13,7 +13,7 @@ VOUT vout 0 pwl(0 1.8 2u 1.8 2.5u 3 4.9u 3 5u 2.9 5.1u 3 6.1u 3 6.2u 2.95 6.3u 3
 VEV ev 0 pulse(0 1.8 10.05u 0.5n 0.5n 8n 100n)
 VOUTN outn 0 0
 VPH ph 0 pwl(0 0 1.5u 0 1.501u 1.8 4.5u 1.8 4.501u 0 5.5u 0 5.501u 1.8 7u 1.8 7.001u 0
-+ 10.5u 0 10.501u 1.8 11u 1.8 11.001u 0 21u 0)
++ 10.08u 0 10.081u 1.8 11u 1.8 11.001u 0 21u 0)
 
 * LOAD AND SUPPLY CURRENTS
 VLOAD loadtop 0 1
