@@ -12,7 +12,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TYPICAL_LIB := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
 
-.PHONY: figures test unit signoff layout sequencer sequencer-bench flow plots crossings model-params model-sweep model-duty datasheet-plots $(addprefix bench-,$(BENCHES))
+.PHONY: figures test unit signoff layout sequencer sequencer-bench flow plots crossings modes model-params model-sweep model-duty datasheet-plots $(addprefix bench-,$(BENCHES))
 
 # Whole circuit at typical, 10 uA and no load, each row at its own load
 figures: layout sequencer
@@ -50,7 +50,7 @@ plots: layout
 
 # One bench at one corner: make bench-doubler CORNER=ff_hot
 $(addprefix bench-,$(BENCHES)): bench-%: layout sequencer
-	signoff sim $(if $(filter clkdrv,$*),signoff/alfpump_clkdrv.toml,$(CONFIG)) $* --corner $(CORNER) --samples 0
+	signoff sim $(if $(filter clkdrv,$*),signoff/alfpump_clkdrv.toml,$(if $(filter modes,$*),$(MODES),$(CONFIG))) $* --corner $(CORNER) --samples 0
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: layout sequencer
@@ -59,6 +59,12 @@ crossings: layout sequencer
 			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || status=1; \
 		done; \
 	done; exit $$status
+
+# Mode changes of the whole circuit, outside CI (doc/modes.md)
+MODES := signoff/crossings/alfpump_modes.toml
+
+modes: layout sequencer
+	signoff run -j $(JOBS) $(MODES)
 
 # Every configuration, whole
 # The configurations run side by side, so the drawn blocks' short runs fill the

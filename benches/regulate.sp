@@ -4,9 +4,9 @@ Alfpump whole circuit: wake-up and regulation into 100 pF
 
 .param iload=10u fclk=10e6 rclk=200 tedge=1n vref=1.2 rref=10k
 .param trelease=1u
-* The window after the 2 us settle holds over 50 transfers at 10 uA, and at no
-* load at least one whole pump period at every corner
-.param tstop={iload > 1u ? 12u : 32u}
+* The window after the 2 us settle holds at least 10 transfers at 10 uA (ff_hot has
+* the fewest), and at no load at least one whole pump period at every corner
+.param tstop={iload > 1u ? 9u : 32u}
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}

@@ -221,7 +221,8 @@ the plan by one more (U1 to U5). The control built for it, with its sizes
 only the requirements, the plan and that note, who worked cases by hand and in
 small decks of generic gates (C1 to C6). Items whose fix belongs to the self-timed
 evaluate, the adaptive decision rate or the second power stage are open and
-listed in ``signoff/pending``.
+listed in ``signoff/pending``. The modes bench's rows run outside CI, with
+``make modes`` (``doc/modes.md``).
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +274,8 @@ listed in ``signoff/pending``.
      - ``modes_ready_vout_late_reference`` with the reference 0 and 2 us late
        at every corner and 10 us late at tt;
        ``phase_seen``, ``phase_early_high``; the sequencer bench's late
-       reference case; the planted fault ``phase_ready_without_low``
+       reference case; the planted fault ``phase_ready_without_low``, aimed
+       at ``phase_early_high``
    * - T6
      - With PD low and no clock VOUT sank to VDD - 0.73 V through the PD
        switch with its junction forward.

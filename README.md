@@ -68,6 +68,8 @@ Project rows:
 | Sequencer hold slack, slow and fast |  | at least 0 ns | 0.1630 |  |  |
 | Sequencer routing, DRC, antenna and open violations |  | at most 0 | 0 |  |  |
 
+The modes bench (a late reference, a late clock, a load step and a pull of VOUT to 2.0 V after READY, and PD entry) runs outside CI with `make modes`, and its runs are recorded in `doc/modes.md`.
+
 Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C. The bench clock comes through 200 ohm with 1 ns edges and the reference through 10 kohm. The datasheet (`doc/datasheet.md`) carries the same figures with the curves.
 
 The stretch efficiency of 65% at tt is met (67.1%), and the stretch quiescent current of 2 uA is not (3.43 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.397 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), and a sequencer that samples HIGH on rising edges only (its bench).

@@ -107,7 +107,15 @@ The doubler, the clock drivers and the comparator are drawn by Magic scripts fro
 
 ## Mode changes
 
-MODES_TABLE
+The modes bench (`benches/modes.sp`) runs the whole circuit through the mode changes that a chip makes. It runs outside CI (`make modes`), and the figures below come from its runs while the control was built (`doc/modes.md`, which names the design state of each).
+
+| Case | Corner | READY after release | VOUT at READY | Lowest VOUT - VDD | Peak junction |
+|---|---|---|---|---|---|
+| Reference 10 us late | tt | 11.85 us | 3.020 V | -19 mV | 244 mV |
+| Reference 2 us late | ff_hot | 3.35 us | 3.022 V | -26 mV | 301 mV |
+| Clock 10 us late | tt | 11.85 us | 3.017 V | -25 mV | 233 mV |
+
+After a pull of VOUT to 2.0 V through 20 ohm, the output was back at 2.85 V within 0.66 to 2.07 us, with no kick in regulation before the pull and the lowest output after a 0 to 10 uA step at 2.998 V or more.
 
 ## Integration rules
 
@@ -116,8 +124,8 @@ MODES_TABLE
 - CLK must run whenever PD is low. A clock that has not started yet leaves VOUT held at VDD by the PD switch (the modes bench with the clock 10 us late). A clock that stops after RUN leaves the PD switch off and READY high while the load discharges the rail; on the first control a review run of that case saw VOUT sink to VDD - 0.73 V at 10 uA with the PD switch's junction forward, and the present control has not been run there. Raise PD before stopping the clock.
 - Place the 100 pF rail capacitor close to VOUT. The ripple goes about inversely with it and the wake-up time in proportion.
 - Drive VREF from a source of at most about 10 kohm. The 2.5 pF on chip equals the capacitance on the feedback node, so a comparator kick stays common-mode. With 10 kohm the reference recovers from a kick with a 25 ns time constant, two time constants before the next decision, and a higher source impedance leaves more of the kick on it.
-- PD entry returns the rail's charge above VDD into VDD through the PD switch: RETURN_TEXT.
-- The load must stay within 10 uA. A VOUT pulled down by an overload is pumped back with the kick armed, but a pull of the rail by about a volt within tens of nanoseconds forward-biases a transfer switch's junction on the edge itself, before any toggle (PULL_EDGE_TEXT).
+- PD entry returns the rail's charge above VDD into VDD through the PD switch: 82 pC with a 2.9 mA peak at ff_hot and 148 pC with a 4.2 mA peak at ss_cold in the modes bench.
+- The load must stay within 10 uA. A VOUT pulled down by an overload is pumped back with the kick armed, but a pull of the rail by about a volt within tens of nanoseconds forward-biases a transfer switch's junction on the edge itself, before any toggle (747 mV at ss_cold and 827 mV at tt in the modes bench, `doc/notes/modes-pull-edge-junction.md`).
 
 ## Unmet and pending figures
 

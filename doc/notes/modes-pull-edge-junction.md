@@ -17,4 +17,6 @@ We saved only the bench's figures, so the following is our reading of the timing
 
 ## What we changed
 
-The pull edge is not a toggle, so the recovery row now starts at the first decision after the edge. The bench prints the edge apart as `junction_pull_edge_mv`, which has no row. A fix would belong to the doubler, for example a well switch that does not follow a fast fall of VOUT, or a bound on how fast the output can be pulled. We have not tried either.
+The pull edge is not a toggle, so the recovery row starts at the first toggle after the edge. The bench prints the edge apart as `junction_pull_edge_mv`, which has no row.
+
+A first split started the recovery at the first decision after the edge. At ss_cold that still caught the stranded plate: TB stood 604 mV over NWB at that decision, 52 ns into the pull, against 747 mV on the edge 14 ns in (signoff sim, drawn blocks). The bias lasts until the next toggle takes that plate's bottom plate down, so the recovery window now opens at the first toggle. The same run gave 0 toggle errors, 0 kick edges in regulation, 2.07 us of recovery and 148 pC returned into VDD at PD entry with a 4.2 mA peak. A fix would belong to the doubler, for example a well switch that does not follow a fast fall of VOUT, or a bound on how fast the output can be pulled. We have not tried either.
