@@ -22,6 +22,13 @@ KNOWN = {
         "efficiency_pct": (66.667, 0.005, True),
         "iq_ua": (25.0, 0.005, True),
     },
+    "regulation_one_crossing": {
+        "wakeup_us": (0.860156, 1e-5, False),
+        "vout_mean": (3.000451, 1e-5, False),
+        "vout_min": (2.98, 1e-4, False),
+        "vout_max": (3.02, 1e-4, False),
+        "ripple_mv": (40.0, 0.01, False),
+    },
     "doubler_known": {
         "top_a": (3.03, 1e-4, False),
         "top_b": (3.01, 1e-4, False),
@@ -216,6 +223,11 @@ KNOWN = {
     },
 }
 
+# FIGURES THAT A KNOWN CASE MUST NOT PRINT
+ABSENT = {
+    "regulation_one_crossing": ["efficiency_pct", "iq_ua", "window_us"],
+}
+
 # CASES THAT MUST FAIL
 # name: (the measure that must report no result, the figure that must not be printed)
 BROKEN = {
@@ -257,6 +269,7 @@ def check_known(case, text):
             problems.append(f"{name} missing")
         elif abs(found[name] - value) > tolerance * (abs(value) if relative else 1):
             problems.append(f"{name} = {found[name]:g}, expected {value:g}")
+    problems += [f"{name} printed from a run that has no window" for name in ABSENT.get(case, []) if name in found]
     return problems
 
 
