@@ -25,46 +25,46 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. All of them come from the clean-clone run of `.ci/run` with an empty HOME on commit e92ea1a. The tables are written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
+Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider, supply tap and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. They come from the clean-clone run of `.ci/run` with an empty HOME on commit dec0ac5, written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. In that run the ff_hot no-load regulate run printed no figures (mended in commit 9519417), so signoff could not judge six rows. For those rows the tt and ss_cold columns and ff_hot at 10 uA are taken from the same run's own regulate logs, and ff_hot at no load from a `signoff sim` run of the regulate bench on commit 9519417, which has the mended print. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Mean output | no load | 2.85 to 3.15 V | 3.014 | 3.019 | 3.027 |
-| Mean output | 10 uA | 2.85 to 3.15 V | 3.013 | 3.006 | 3.021 |
-| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.012 | 2.998 |
-| Lowest output in regulation | 10 uA | at least 2.85 V | 2.995 | 2.991 | 2.993 |
-| Highest output in regulation | no load | at most 3.15 V | 3.031 | 3.026 | 3.048 |
-| Highest output in regulation | 10 uA | at most 3.15 V | 3.029 | 3.017 | 3.048 |
-| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.923 |  |
-| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.114 |
-| Ripple, peak to peak | 10 uA | at most 60 mV | 34.85 | 25.80 | 55.05 |
-| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.317 | 3.015 | 0.7652 |
-| PD release to READY | no load | at most 25 us | 1.551 | 3.152 | 0.9507 |
-| PD release to READY | 10 uA | at most 25 us | 1.651 | 3.852 | 1.051 |
-| Output when READY rises | no load | 2.85 to 3.15 V | 3.035 | 3.019 | 3.005 |
-| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.015 | 3.005 | 3.015 |
-| Efficiency | 10 uA | at least 50 % | 67.07 | 67.50 | 60.00 |
-| Quiescent supply current | no load | at most 4 uA | 3.427 |  |  |
-| Power-down supply current | no load | at most 200 nA |  |  | 64.74 |
-| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.361 | 3.016 | 0.8086 |
-| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 1.652 | 3.852 | 1.052 |
-| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.001 | 2.994 | 3.042 |
-| Model wake-up time against the transistors | 10 uA | at most 15 % | 4.198 |  |  |
+| Mean output | no load | 2.85 to 3.15 V | 3.016 | 3.017 | 3.026 |
+| Mean output | 10 uA | 2.85 to 3.15 V | 3.016 | 3.007 | 3.026 |
+| Lowest output in regulation | no load | at least 2.85 V | 2.999 | 3.008 | 2.998 |
+| Lowest output in regulation | 10 uA | at least 2.85 V | 2.998 | 2.996 | 2.997 |
+| Highest output in regulation | no load | at most 3.15 V | 3.032 | 3.028 | 3.049 |
+| Highest output in regulation | 10 uA | at most 3.15 V | 3.033 | 3.012 | 3.052 |
+| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.966 |  |
+| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.106 |
+| Ripple, peak to peak | 10 uA | at most 60 mV | 35.24 | 16.57 | 55.41 |
+| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.515 | 3.219 | 0.9633 |
+| PD release to READY | no load | at most 25 us | 1.651 | 3.352 | 1.151 |
+| PD release to READY | 10 uA | at most 25 us | 1.851 | 4.152 | 1.251 |
+| Output when READY rises | no load | 2.85 to 3.15 V | 3.012 | 3.013 | 3.019 |
+| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.016 | 3.003 | 3.021 |
+| Efficiency | 10 uA | at least 50 % | 66.33 | 66.08 | 59.56 |
+| Quiescent supply current | no load | at most 4 uA | 3.365 |  |  |
+| Power-down supply current | no load | at most 200 nA |  |  | 109.0 |
+| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.514 | 3.128 | 0.9633 |
+| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 1.852 | 4.052 | 1.252 |
+| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.019 | 3.001 | 3.020 |
+| Model wake-up time against the transistors | 10 uA | at most 15 % | 6.381 |  |  |
 
 Project rows:
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Pump strength at 3.0 V, drawn doubler alone |  | at least 12 uA | 68.23 | 26.06 | 100.4 |
-| Pump strength at 3.055 V, drawn doubler alone |  | at least 10.5 uA | 61.16 | 17.79 | 94.16 |
-| Junction bias in regulation |  | at most 400 mV | 174.6 | 130.7 | 295.2 |
-| Junction bias in wake-up from VOUT = VDD |  | at most 400 mV | 230.8 | 245.9 | 235.0 |
-| Junction bias through the supply ramp and wake-up |  | at most 400 mV | 239.8 | 278.2 | 239.3 |
-| Comparator delay at 1 mV, drawn comparator |  | at most 3 ns | 1.058 | 1.487 | 0.8255 |
-| Model threshold through the divider and comparator |  | 2.9875 to 3.0125 V | 2.998 |  |  |
+| Pump strength at 3.0 V, drawn doubler alone |  | at least 12 uA | 67.85 | 25.66 | 100.1 |
+| Pump strength at 3.055 V, drawn doubler alone |  | at least 10.5 uA | 60.76 | 17.29 | 93.92 |
+| Junction bias in regulation |  | at most 400 mV | 133.7 | 75.17 | 225.6 |
+| Junction bias in wake-up from VOUT = VDD |  | at most 400 mV | 230.7 | 245.8 | 301.4 |
+| Junction bias through the supply ramp and wake-up |  | at most 400 mV | 653.4 | 787.3 | 545.8 |
+| Comparator delay at 1 mV, drawn comparator |  | at most 3 ns | 1.163 | 1.643 | 0.8984 |
+| Model threshold through the divider and comparator |  | 2.9875 to 3.0125 V | 3.002 |  |  |
 | Sequencer bench, failed checks |  | at most 0 | 0 |  |  |
 | Sequencer reset test, unknown outputs |  | at most 0 | 0 |  |  |
-| Sequencer setup slack, slow and fast |  | at least 0 ns | 34.07 |  |  |
+| Sequencer setup slack, slow and fast |  | at least 0 ns | 40.42 |  |  |
 | Sequencer hold slack, slow and fast |  | at least 0 ns | 0.1630 |  |  |
 | Sequencer routing, DRC, antenna and open violations |  | at most 0 | 0 |  |  |
 
@@ -72,11 +72,11 @@ The modes bench (a late reference, a late clock, a load step and a pull of VOUT 
 
 Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C. The bench clock comes through 200 ohm with 1 ns edges and the reference through 10 kohm. The datasheet (`doc/datasheet.md`) carries the same figures with the curves.
 
-The stretch efficiency of 65% at tt is met (67.1%), and the stretch quiescent current of 2 uA is not (3.43 uA). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.397 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), and a sequencer that samples HIGH on rising edges only (its bench).
+The stretch efficiency of 65% at tt is met (66.3%), and the stretch quiescent current of 2 uA is not (3.36 uA). Every regulate run and every one of the 20 mismatch samples has 0 toggle errors (`doc/notes/numerics-decisions.md`). With mismatch the comparator's offset has a sigma of 6.9 mV over 10 samples, against 6 mV, and the divider's ratio stays inside 0.398 to 0.403 at 3 sigma. DRC and LVS are clean for all three drawn blocks, in the kit's KLayout deck and in Magic. Each planted fault is caught: half the comparator's input pair wired to the wrong input (LVS), a divider unit drawn wide (`divider_ratio`), a divider unit drawn short (the model's threshold), a sequencer that samples HIGHQ on rising edges only (its bench), and HIGHQ built without SEEN (`phase_early_high`, the phase bench's late-reference case).
 
 Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 269 fF beside each 5.9 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, and in the present one a hand-corrected deck at slow and cold with low MIM gave 11.83 uA against 12.77 uA, so the extracted strength figures read 5 to 8% high (`doc/notes/layout-doubler-mim-overlap.md`).
 
-Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: the comparator and phase logic spend more charge than their budgets, the pump misses its strength with a threshold 3 sigma high at fast and hot with a 1.62 V supply, two of ten mismatch samples pass the 60 mV ripple limit at ff_hot, the transfers outlast 25 ns at 1.98 V, the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand, and CI takes longer than 30 minutes. The kick runs only until the first regulated decision, so a VOUT pulled far below 2.4 V afterwards, by a load well beyond the specified 10 uA, would again forward-bias the junctions until the next power-down.
+Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: through power-down after the supply ramp the top plates rest about 0.41 V under VDD, which forward-biases the charge switches' n+ drains (`doubler_junction_ramp`, 546 to 787 mV); a pull of VOUT by a volt within tens of nanoseconds strands a top plate over its well on the edge itself; the level comparator's kick lands on FB alone (`cmp_kick`); the comparator and phase logic spend more charge than their budgets; the pump misses its strength with a threshold 3 sigma high at fast and hot with a 1.62 V supply; the transfers outlast 25 ns at 1.98 V; the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand; and CI takes longer than its aim of 60 minutes, which keeps the modes bench and the 12 us regulate window outside it. The self-timed evaluate, the adaptive decision rate and the second power stage are not built.
 
 ## Layout
 
@@ -137,7 +137,8 @@ On a fresh machine:
 | `make sequencer` | The sequencer's synthesised netlist and its Icarus build for d_cosim, from the RTL |
 | `make sequencer-bench`, `make flow` | The sequencer's bench and reset test, and its run through the stock OpenROAD flow |
 | `make crossings` | The block benches at the crossings of the ranges (`doc/crossings.md`) |
+| `make modes` | The modes bench at tt, ss_cold, ff_hot and ff, 1.98 V, -40 C, outside CI (`doc/modes.md`) |
 | `make model-params`, `make model-sweep`, `make model-duty` | The model's parameters at one corner, its load sweep and its duty-cycled runs (`doc/model.md`) |
 | `make datasheet-plots` | The datasheet's curves (`doc/plot_datasheet.py`, which installs matplotlib into `build/venv`) |
 
-The clean-clone run of `.ci/run` on commit e92ea1a, with an empty HOME, took 2918 s (49 minutes) on 8 cores, against an aim of 30 minutes, and ended with exit 0: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF OPEN for `signoff/alfpump.toml`, where only listed rows fail. Most of the time goes to the 26 whole-circuit regulate runs: with eight runs sharing the cores, each took 7.8 to 15.2 minutes at 10 uA and 27 to 29 minutes at no load, with the drawn blocks extracted and the sequencer's netlist at transistor level (`doc/notes/regulate-run-time.md`, `doc/notes/regulate-sequencer-cost.md`).
+The clean-clone run of `.ci/run` on commit dec0ac5, with an empty HOME, took about 78 minutes on 8 cores (the spec check of `signoff/alfpump.toml` 4016 s), against an aim of 60 minutes. It ended with exit 2: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF FAIL for `signoff/alfpump.toml`, where the six rows of the ff_hot no-load run had no value and every other failing row is listed. Commit 9519417 mends that run's print; CI has not been run again on it. At reltol=1e-4 and a 0.4 ns step a regulate run at 10 uA took about 20 minutes with eight runs sharing the cores, and a no-load run about 55 (`doc/notes/numerics-decisions.md`, `doc/notes/regulate-sequencer-cost.md`).

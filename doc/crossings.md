@@ -9,6 +9,8 @@ The three corners of the specification tie slow process to low supply and cold, 
 | ff_hot_highrc | ff | 1.98 V | 85 C | high |
 | tt_cold_highvdd | tt | 1.98 V | -40 C | typical |
 
+The second control added a fifth corner, ff_cold_highvdd (ff, 1.98 V, -40 C), where the kick's level comparator trips closest to the hazard. The doubler figures below predate the plate drivers' 1.2 um pull-down. With it, the doubler bench on the drawn blocks gave 16.2 and 8.17 uA of strength at 3.0 and 3.055 V and 0.694 pC of overhead at ff_hot_lowvdd, 102.9 mV of settling at tt_cold_highvdd and 43.4 mV at ff_hot_highrc, and every junction at 301 mV or less at all seven corners it was run at (`doc/notes/doubler-ndrain-junction.md`). The other blocks' crossings were not run again with the second control.
+
 The configuration is `signoff/crossings/alfpump_crossings.toml`, which takes the block benches and rows of the main configuration. Each run is `signoff sim signoff/crossings/alfpump_crossings.toml BENCH --corner CORNER --samples 0`, and `make crossings` runs them all. The clock drivers have no bench of their own here, because the doubler bench drives the doubler through them. The startup bench stands in for the whole circuit.
 
 ## Results

@@ -35,33 +35,33 @@ The figures below are taken with the clock through 200 ohm with 1 ns edges, the 
 
 Every figure below comes from a transistor-level run in ngspice, with the doubler, the clock drivers and the comparator extracted from their drawn layout (capacitance only) and the phase logic, divider, power-down switch and sequencer as schematics with junction areas and estimated wire loads. The sequencer is its synthesised netlist in the kit's cells, except in the start-up run, where its RTL runs in Icarus through d_cosim. The model row compares the real-number model with the transistors. Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C.
 
-The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit e92ea1a. A mismatch row gives the judged side of its 3 sigma band.
+The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit dec0ac5. In that run the ff_hot no-load regulate run printed no figures (mended in commit 9519417), so for the six rows it feeds the tt and ss_cold columns and ff_hot at 10 uA are taken from that run's own regulate logs, and ff_hot at no load from a `signoff sim` run of the regulate bench on commit 9519417, which has the mended print. A mismatch row gives the judged side of its 3 sigma band.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Mean output | no load | 2.85 to 3.15 V | 3.014 | 3.019 | 3.027 |
-| Mean output | 10 uA | 2.85 to 3.15 V | 3.013 | 3.006 | 3.021 |
-| Lowest output in regulation | no load | at least 2.85 V | 2.998 | 3.012 | 2.998 |
-| Lowest output in regulation | 10 uA | at least 2.85 V | 2.995 | 2.991 | 2.993 |
-| Highest output in regulation | no load | at most 3.15 V | 3.031 | 3.026 | 3.048 |
-| Highest output in regulation | 10 uA | at most 3.15 V | 3.029 | 3.017 | 3.048 |
-| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.923 |  |
-| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.114 |
-| Ripple, peak to peak | 10 uA | at most 60 mV | 34.85 | 25.80 | 55.05 |
-| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.317 | 3.015 | 0.7652 |
-| PD release to READY | no load | at most 25 us | 1.551 | 3.152 | 0.9507 |
-| PD release to READY | 10 uA | at most 25 us | 1.651 | 3.852 | 1.051 |
-| Output when READY rises | no load | 2.85 to 3.15 V | 3.035 | 3.019 | 3.005 |
-| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.015 | 3.005 | 3.015 |
-| Efficiency | 10 uA | at least 50 % | 67.07 | 67.50 | 60.00 |
-| Quiescent supply current | no load | at most 4 uA | 3.427 |  |  |
-| Power-down supply current | no load | at most 200 nA |  |  | 64.74 |
-| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.361 | 3.016 | 0.8086 |
-| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 1.652 | 3.852 | 1.052 |
-| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.001 | 2.994 | 3.042 |
-| Model wake-up time against the transistors | 10 uA | at most 15 % | 4.198 |  |  |
+| Mean output | no load | 2.85 to 3.15 V | 3.016 | 3.017 | 3.026 |
+| Mean output | 10 uA | 2.85 to 3.15 V | 3.016 | 3.007 | 3.026 |
+| Lowest output in regulation | no load | at least 2.85 V | 2.999 | 3.008 | 2.998 |
+| Lowest output in regulation | 10 uA | at least 2.85 V | 2.998 | 2.996 | 2.997 |
+| Highest output in regulation | no load | at most 3.15 V | 3.032 | 3.028 | 3.049 |
+| Highest output in regulation | 10 uA | at most 3.15 V | 3.033 | 3.012 | 3.052 |
+| Lowest output, mean less 3 sigma of 10 mismatch samples | 10 uA | at least 2.85 V |  | 2.966 |  |
+| Highest output, mean plus 3 sigma of 10 mismatch samples | 10 uA | at most 3.15 V |  |  | 3.106 |
+| Ripple, peak to peak | 10 uA | at most 60 mV | 35.24 | 16.57 | 55.41 |
+| Wake-up, PD release to output in band | 10 uA | at most 25 us | 1.515 | 3.219 | 0.9633 |
+| PD release to READY | no load | at most 25 us | 1.651 | 3.352 | 1.151 |
+| PD release to READY | 10 uA | at most 25 us | 1.851 | 4.152 | 1.251 |
+| Output when READY rises | no load | 2.85 to 3.15 V | 3.012 | 3.013 | 3.019 |
+| Output when READY rises | 10 uA | 2.85 to 3.15 V | 3.016 | 3.003 | 3.021 |
+| Efficiency | 10 uA | at least 50 % | 66.33 | 66.08 | 59.56 |
+| Quiescent supply current | no load | at most 4 uA | 3.365 |  |  |
+| Power-down supply current | no load | at most 200 nA |  |  | 109.0 |
+| Start-up, supply ramp with PD high to output in band | 10 uA | at most 25 us | 1.514 | 3.128 | 0.9633 |
+| Start-up to READY, RTL through d_cosim | 10 uA | at most 25 us | 1.852 | 4.052 | 1.252 |
+| Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.019 | 3.001 | 3.020 |
+| Model wake-up time against the transistors | 10 uA | at most 15 % | 6.381 |  |  |
 
-The quiescent current at no load is 3.43 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
+The quiescent current at no load is 3.36 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
 
 ## Curves
 
@@ -71,7 +71,7 @@ The quiescent current at no load is 3.43 uA at tt, against the 2 uA stretch targ
 
 The curves come from the tt regulate deck of signoff, with the extracted blocks, run again at six loads by `doc/plot_datasheet.py`. Efficiency is output power over input power between the first and last pump events of the window, and the supply current is the mean current from VDD over the same window.
 
-The runs behind the curves, by `doc/plot_datasheet.py` on the tree of commit e92ea1a, at tt:
+The runs behind the curves, by `doc/plot_datasheet.py` on the tree of commit e92ea1a, at tt, with the first control and 12 us runs. They have not been made again with the second control, whose figures at 0 and 10 uA are in the table above:
 
 | Load | Wake-up | Mean output | Ripple | Efficiency | Supply current | READY after PD release |
 |---|---|---|---|---|---|---|
@@ -133,12 +133,14 @@ These figures of the project's own rows and records are not met, and stand in `s
 
 | Item | Figure | Target | Effect on a user |
 |---|---|---|---|
-| Pump strength at 3.055 V, fast, 1.62 V, 85 C | 9.43 uA | 10.5 uA | With the threshold 3 sigma high at that crossing of the ranges, a load near 10 uA can keep VOUT under its threshold, and READY would not come |
-| Transfer settling at 1.98 V | 108.9 mV at tt and -40 C, 45.3 mV at ff_hot with high R and C | 40 mV | The next decision can come before the transfer has ended, which can add a transfer |
-| Toggle overhead, fast, 1.62 V, 85 C | 0.658 pC | 0.54 pC | Lower efficiency at that crossing |
+| Pump strength at 3.055 V, fast, 1.62 V, 85 C | 8.17 uA | 10.5 uA | With the threshold 3 sigma high at that crossing of the ranges, a load near 10 uA can keep VOUT under its threshold, and READY would not come |
+| Transfer settling at 1.98 V | 102.9 mV at tt and -40 C, 43.4 mV at ff_hot with high R and C | 40 mV | The next decision can come before the transfer has ended, which can add a transfer |
+| Toggle overhead, fast, 1.62 V, 85 C | 0.694 pC | 0.54 pC | Lower efficiency at that crossing |
 | EV pulse with res_xhigh_po's temperature coefficient applied by hand | 5.9 ns at ff_hot, 11.5 ns at ss_cold | 6 to 10 ns | None seen in the whole-circuit runs, where ngspice drops the coefficient |
-| Ripple at ff_hot and 10 uA, 10 mismatch samples | 51.5 to 63.4 mV, two samples over 60 mV | 60 mV | A part whose threshold sits low in its spread can show more than 60 mV of ripple at ff_hot |
-| Comparator charge a decision | 52.0 fC | 40 fC budget | Quiescent current, which stays under its 4 uA limit |
-| Phase logic charge a clock edge | 76.3 fC | 55 fC budget | The same |
+| Ripple at ff_hot and 10 uA, 10 mismatch samples | 51.1 to 58.5 mV in 9 us runs; 51.5 to 63.4 mV, two over 60 mV, in 12 us runs of the first control | 60 mV | A part whose threshold sits low in its spread can show more than 60 mV of ripple at ff_hot |
+| Comparator charge a decision | 58.7 fC | 40 fC budget | Quiescent current, which stays under its 4 uA limit |
+| Comparator kick, FB against VREF | 3.08 to 5.24 mV | 2 mV | The level comparator kicks FB alone on low decisions; the whole-circuit figures include it |
+| Junction bias through the supply ramp | 546 to 787 mV | 400 mV | The top plates rest about 0.41 V under VDD through power-down, at almost no current |
+| Phase logic charge a clock edge | 77.3 fC | 55 fC budget | The same |
 | Comparator offset sigma, 10 mismatch samples | 6.9 mV | 6 mV | The output band with mismatch, which stays met |
-| Quiescent current (stretch) | 3.43 uA | 2 uA | |
+| Quiescent current (stretch) | 3.36 uA | 2 uA | |

@@ -14,11 +14,10 @@ These settings are the sign-off's own, so the CI run below is also the run at re
 
 ## Runs
 
-Clean-clone run of `.ci/run` on commit COMMIT, regulate bench, drawn doubler, drivers and comparator extracted, sequencer netlist at transistor level. The 10 uA runs stop at 9 us.
+Clean-clone run of `.ci/run` on commit dec0ac5, regulate bench, drawn doubler, drivers and comparator extracted, sequencer netlist at transistor level. The 10 uA runs stop at 9 us.
 
 | Run | Ripple (mV) | Lowest output (V) | Highest output (V) | Toggles | Toggle errors |
 |---|---|---|---|---|---|
-| ff_hot_iload_0 | none | none | none | 17 | 0 |
 | ff_hot_iload_1e-05 | 55.41 | 2.9968 | 3.0522 | 31 | 0 |
 | ff_hot_iload_1e-05_sample_1 | 53.44 | 2.9949 | 3.0484 | 31 | 0 |
 | ff_hot_iload_1e-05_sample_10 | 56.64 | 3.0115 | 3.0682 | 32 | 0 |
@@ -45,3 +44,4 @@ Clean-clone run of `.ci/run` on commit COMMIT, regulate bench, drawn doubler, dr
 | tt_iload_0 | 33.44 | 2.9989 | 3.0323 | 28 | 0 |
 | tt_iload_1e-05 | 35.24 | 2.9979 | 3.0331 | 49 | 0 |
 
+The ff_hot run at no load counted 17 toggles and 0 errors, and printed no other figure in that run, because one pump period filled its window and the efficiency's division stopped the print (mended in commit 9519417). Every one of the 26 runs has 0 toggle errors. The largest ripple of the ten ff_hot samples is 58.52 mV (sample 7), where the looser setting had given 60.2 to 63.4 mV in one or two of ten samples with 12 us runs; the two sets differ in run length as well as in numerics, so the comparison is not a measure of the numerics alone.
