@@ -215,7 +215,7 @@ Second version
 --------------
 
 The landed core was read again with its results, by reviewers who ran short
-decks of their own beside the sign-off runs (T1 to T11), and the second version of
+decks of their own beside the sign-off runs (T1 to T12), and the second version of
 the plan by one more (U1 to U5). The control built for it, with its sizes
 (``doc/notes/control-second-version.md``), was then read by one reviewer given
 only the requirements, the plan and that note, who worked cases by hand and in
@@ -318,6 +318,12 @@ listed in ``signoff/pending``. The modes bench's rows run outside CI, with
      - minor
      - Stated in the datasheet from the modes bench.
      - ``modes.q_return_pc`` and ``modes.i_return_peak_ma`` (printed)
+   * - T12
+     - The strength miss also holds at ff, 1.62 V, -40 C. In the core FB
+       reconnects below 0.4 VOUT. The ripple window was unstated.
+     - serious
+     - Documents name both temperatures, the settling and the window.
+     - ``doubler_strength_high_threshold``, ``divider-reconnect``
    * - U1
      - A kick armed by a burst would run in regulation at 1.62 V and cost
        15 points of efficiency.

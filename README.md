@@ -15,7 +15,7 @@ Alfpump is a regulated charge-pump boost macro for the SKY130 process. It raises
 ```
 Each transfer switch of the doubler sits in an n-well of its own. A small switch holds the well on VOUT, and a 0.3 pF kick lifts the well ahead of its rising top plate whenever a toggle would otherwise forward-bias a junction (`doc/notes/doubler-switched-wells.md`). The kick is set by PD and by a second StrongARM, which decides on every low decision whether VOUT is under 1.455 VDD, and it is cleared by a high decision that follows a low one. In regulation it stays off at every supply.
 
-The loop itself releases the macro from power-down (`doc/notes/control-second-version.md`). The divider connects one clock edge before the first decision. The PD switch stays on, holding VOUT at VDD, until the comparator has made a real low decision (SEEN), which shows that the reference is up. The plates and the toggles wait for RUN, two rising clock edges later, by which time the switch is off. A late reference or a late clock therefore leaves VOUT at VDD and READY low.
+The loop itself releases the macro from power-down (`doc/notes/control-second-version.md`). The divider connects one clock edge before the first decision. When it reconnects, FB starts below 0.4 VOUT, because the drawn comparators and the wire on FB add more capacitance than its bottom capacitors were trimmed for, and it reaches the resistive ratio with the string's time constant. The output therefore regulates a few millivolts high after each wake-up and settles down over some tens of microseconds; no limit binds this, and the output stays well inside its band. The PD switch stays on, holding VOUT at VDD, until the comparator has made a real low decision (SEEN), which shows that the reference is up. The plates and the toggles wait for RUN, two rising clock edges later, by which time the switch is off. A late reference or a late clock therefore leaves VOUT at VDD and READY low.
 
 A small wake-up sequencer in the kit's standard cells raises READY on the first high decision that follows a low one since PD fell (HIGHQ). It is clocked from the phase block's gated clock, so no edge reaches it in power-down, it samples HIGHQ on both clock edges, and once READY is set an OR gate holds its clock high until PD. The RTL is `rtl/alfpump_sequencer.sv`. The whole-circuit `regulate` and `powerdown` benches hold its synthesised netlist at transistor level, so that its current counts, and `startup` and `modes` run the RTL through d_cosim.
 
@@ -51,6 +51,8 @@ Figures come from the drawn doubler, drivers and comparator, extracted with capa
 | Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.019 | 3.001 | 3.020 |
 | Model wake-up time against the transistors | 10 uA | at most 15 % | 6.381 |  |  |
 
+The mean, lowest, highest and ripple rows take the output from 2 us after it enters its band to the end of the run, which is 8 us after PD release at 10 uA and 31 us at no load. The settling after a wake-up comes on top of the ripple: peak to peak taken from earlier after band entry or over a longer spell can read higher than the ripple row.
+
 Project rows:
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
@@ -76,7 +78,7 @@ The stretch efficiency of 65% at tt is met (66.3%), and the stretch quiescent cu
 
 Magic counts the metal4 strap over each MIM's metal3 as capacitance even where the MIM's own top plate lies between them, about 269 fF beside each 5.9 pF flying capacitor. In the first drawn doubler a hand-corrected tt deck gave 54.9 uA of pump strength against 57.6 uA, and in the present one a hand-corrected deck at slow and cold with low MIM gave 11.83 uA against 12.77 uA, so the extracted strength figures read 5 to 8% high (`doc/notes/layout-doubler-mim-overlap.md`).
 
-Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: through power-down after the supply ramp the top plates rest about 0.41 V under VDD, which forward-biases the charge switches' n+ drains (`doubler_junction_ramp`, 546 to 787 mV); a pull of VOUT by a volt within tens of nanoseconds strands a top plate over its well on the edge itself; the level comparator's kick lands on FB alone (`cmp_kick`); the comparator and phase logic spend more charge than their budgets; the pump misses its strength with a threshold 3 sigma high at fast and hot with a 1.62 V supply; the transfers outlast 25 ns at 1.98 V; the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand; and CI takes longer than its aim of 60 minutes, which keeps the modes bench and the 12 us regulate window outside it. The self-timed evaluate, the adaptive decision rate and the second power stage are not built.
+Open items, with their figures and reasons, are listed in `signoff/pending`, which CI prints. In short: through power-down after the supply ramp the top plates rest about 0.41 V under VDD, which forward-biases the charge switches' n+ drains (`doubler_junction_ramp`, 546 to 787 mV); a pull of VOUT by a volt within tens of nanoseconds strands a top plate over its well on the edge itself; the level comparator's kick lands on FB alone (`cmp_kick`); the comparator and phase logic spend more charge than their budgets; at fast process with a 1.62 V supply, at -40 C and at 85 C, the pump misses its strength with a threshold 3 sigma high, and such a part at 10 uA never raises READY, toggles the pump on every decision and falls under the 50 % of the efficiency row; the transfers outlast 25 ns at 1.98 V; the EV pulse leaves its window once res_xhigh_po's temperature coefficient is applied by hand; and CI takes longer than its aim of 60 minutes, which keeps the modes bench and the 12 us regulate window outside it. The self-timed evaluate, the adaptive decision rate and the second power stage are not built.
 
 ## Layout
 

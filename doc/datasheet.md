@@ -61,7 +61,7 @@ The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spe
 | Output when READY rises after start-up | 10 uA | 2.85 to 3.15 V | 3.019 | 3.001 | 3.020 |
 | Model wake-up time against the transistors | 10 uA | at most 15 % | 6.381 |  |  |
 
-The quiescent current at no load is 3.36 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
+The mean, lowest, highest and ripple rows take the output from 2 us after it enters its band to the end of the run, which is 8 us after PD release at 10 uA and 31 us at no load. After each wake-up the output settles down by a few millivolts over some tens of microseconds (see Wake-up and READY below), and that settling comes on top of the ripple: peak to peak taken from earlier after band entry or over a longer spell can read higher than the ripple row. The quiescent current at no load is 3.36 uA at tt, against the 2 uA stretch target. The start-up rows ramp VDD from zero in 2 us with PD high and release PD at the end of the ramp.
 
 ## Curves
 
@@ -100,6 +100,7 @@ The doubler, the clock drivers and the comparator are drawn by Magic scripts fro
 
 - PD blocks the clock at the first gate, resets the arming chain, the low-seen flag and the decision latch, opens the divider and turns on the switch that holds VOUT at VDD.
 - On PD release the arming chain absorbs a runt clock pulse. The divider connects on the first armed edge (ARM1), and the first decision comes one edge later.
+- When the divider reconnects, FB starts below 0.4 VOUT, because the comparators and the wire on FB add more capacitance than its bottom capacitors were trimmed for, and it reaches the resistive ratio with the string's time constant. The output therefore regulates a few millivolts high after each wake-up and settles down over some tens of microseconds. No limit binds this, and the output stays well inside its band.
 - The PD switch stays on until the comparator makes a real low decision (SEEN). The plates and the toggles then wait for RUN, two rising clock edges later, by which time the switch is off. From then on every low decision toggles the pump once.
 - The kick lifts each transfer switch's well ahead of its top plate from PD until a high decision that follows a low one, and again on any low decision that finds VOUT under 1.455 VDD.
 - The sequencer releases its reset through two flops on the gated clock and samples HIGHQ, a high decision qualified by SEEN, on both edges. The first such decision raises READY, and the sequencer then stops its own clock. PD clears READY at once.
@@ -133,7 +134,7 @@ These figures of the project's own rows and records are not met, and stand in `s
 
 | Item | Figure | Target | Effect on a user |
 |---|---|---|---|
-| Pump strength at 3.055 V, fast, 1.62 V, 85 C | 8.17 uA | 10.5 uA | With the threshold 3 sigma high at that crossing of the ranges, a load near 10 uA can keep VOUT under its threshold, and READY would not come |
+| Pump strength at 3.055 V, fast, 1.62 V, at 85 C and at -40 C | 8.17 uA at 85 C; fails in the same way at -40 C | 10.5 uA | With the threshold 3 sigma high at either temperature, a part at 10 uA keeps VOUT under its threshold: it never raises READY, toggles the pump on every decision and falls under the 50 % of the efficiency row |
 | Transfer settling at 1.98 V | 102.9 mV at tt and -40 C, 43.4 mV at ff_hot with high R and C | 40 mV | The next decision can come before the transfer has ended, which can add a transfer |
 | Toggle overhead, fast, 1.62 V, 85 C | 0.694 pC | 0.54 pC | Lower efficiency at that crossing |
 | EV pulse with res_xhigh_po's temperature coefficient applied by hand | 5.9 ns at ff_hot, 11.5 ns at ss_cold | 6 to 10 ns | None seen in the whole-circuit runs, where ngspice drops the coefficient |
