@@ -25,7 +25,7 @@ The circuit is hand-written SPICE on the kit's devices, one block a file in `cel
 
 ## Results
 
-Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider, supply tap and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. They come from the clean-clone run of `.ci/run` with an empty HOME on commit dec0ac5, written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. In that run the ff_hot no-load regulate run printed no figures (mended in commit 9519417), so signoff could not judge six rows. For those rows the tt and ss_cold columns and ff_hot at 10 uA are taken from the same run's own regulate logs, and ff_hot at no load from a `signoff sim` run of the regulate bench on commit 9519417, which has the mended print. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
+Figures come from the drawn doubler, drivers and comparator, extracted with capacitance, and from the schematic of the phase logic, divider, supply tap and power-down switch with junction areas and estimated wire loads, with the sequencer's synthesised netlist at transistor level (its RTL through d_cosim in the start-up run) and 100 pF of cap_mim_m3_1 on VOUT. They come from the clean-clone run of `.ci/run` with an empty HOME on commit 9b1eb6b, written by `doc/characteristics.py` from that run's `build/signoff/alfpump/spec/values.csv`. A mismatch row gives the judged side of its 3 sigma band, and the logic rows sit in the tt column because they run once.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -143,4 +143,4 @@ On a fresh machine:
 | `make model-params`, `make model-sweep`, `make model-duty` | The model's parameters at one corner, its load sweep and its duty-cycled runs (`doc/model.md`) |
 | `make datasheet-plots` | The datasheet's curves (`doc/plot_datasheet.py`, which installs matplotlib into `build/venv`) |
 
-The clean-clone run of `.ci/run` on commit dec0ac5, with an empty HOME, took about 78 minutes on 8 cores (the spec check of `signoff/alfpump.toml` 4016 s), against an aim of 60 minutes. It ended with exit 2: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF FAIL for `signoff/alfpump.toml`, where the six rows of the ff_hot no-load run had no value and every other failing row is listed. Commit 9519417 mends that run's print; CI has not been run again on it. At reltol=1e-4 and a 0.4 ns step a regulate run at 10 uA took about 20 minutes with eight runs sharing the cores, and a no-load run about 55 (`doc/notes/numerics-decisions.md`, `doc/notes/regulate-sequencer-cost.md`).
+The clean-clone run of `.ci/run` on commit 9b1eb6b, with an empty HOME, took 3811 s (about 64 minutes) on 8 cores (the spec check of `signoff/alfpump.toml` 3210 s), against an aim of 60 minutes. It ended with exit 0: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF OPEN for `signoff/alfpump.toml`, where 66 of 71 rows passed, the five that failed (`cmp_charge`, `cmp_offset_mismatch`, `cmp_kick`, `phase_charge`, `doubler_junction_ramp`) are all listed, and all four faults were caught. At reltol=1e-4 and a 0.4 ns step a regulate run at 10 uA took about 20 minutes with eight runs sharing the cores, and a no-load run about 55 (`doc/notes/numerics-decisions.md`, `doc/notes/regulate-sequencer-cost.md`).

@@ -35,7 +35,7 @@ The figures below are taken with the clock through 200 ohm with 1 ns edges, the 
 
 Every figure below comes from a transistor-level run in ngspice, with the doubler, the clock drivers and the comparator extracted from their drawn layout (capacitance only) and the phase logic, divider, power-down switch and sequencer as schematics with junction areas and estimated wire loads. The sequencer is its synthesised netlist in the kit's cells, except in the start-up run, where its RTL runs in Icarus through d_cosim. The model row compares the real-number model with the transistors. Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -40 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C.
 
-The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit dec0ac5. In that run the ff_hot no-load regulate run printed no figures (mended in commit 9519417), so for the six rows it feeds the tt and ss_cold columns and ff_hot at 10 uA are taken from that run's own regulate logs, and ff_hot at no load from a `signoff sim` run of the regulate bench on commit 9519417, which has the mended print. A mismatch row gives the judged side of its 3 sigma band.
+The table is written by `doc/characteristics.py` from `build/signoff/alfpump/spec/values.csv` of the clean-clone CI run on commit 9b1eb6b. A mismatch row gives the judged side of its 3 sigma band.
 
 | Characteristic | Condition | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
