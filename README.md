@@ -143,4 +143,4 @@ On a fresh machine:
 | `make model-params`, `make model-sweep`, `make model-duty` | The model's parameters at one corner, its load sweep and its duty-cycled runs (`doc/model.md`) |
 | `make datasheet-plots` | The datasheet's curves (`doc/plot_datasheet.py`, which installs matplotlib into `build/venv`) |
 
-The clean-clone run of `.ci/run` on commit 9b1eb6b, with an empty HOME, took 3811 s (about 64 minutes) on 8 cores (the spec check of `signoff/alfpump.toml` 3210 s), against an aim of 60 minutes. It ended with exit 0: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF OPEN for `signoff/alfpump.toml`, where 66 of 71 rows passed, the five that failed (`cmp_charge`, `cmp_offset_mismatch`, `cmp_kick`, `phase_charge`, `doubler_junction_ramp`) are all listed, and all four faults were caught. At reltol=1e-4 and a 0.4 ns step a regulate run at 10 uA took about 20 minutes with eight runs sharing the cores, and a no-load run about 55 (`doc/notes/numerics-decisions.md`, `doc/notes/regulate-sequencer-cost.md`).
+The clean-clone run of `.ci/run` on commit 9b1eb6b, with an empty HOME, took 3811 s (about 64 minutes) on 8 cores (the spec check of `signoff/alfpump.toml` 3210 s), against an aim of 60 minutes. It ended with exit 0: SIGNOFF PASS for the three drawn blocks and for `signoff/alfpump_crossing_rows.toml`, and SIGNOFF OPEN for `signoff/alfpump.toml`, where 66 of 71 rows passed, the five that failed (`cmp_charge`, `cmp_offset_mismatch`, `cmp_kick`, `phase_charge`, `doubler_junction_ramp`) are all listed, and all four faults were caught. A second clean-clone run on commit 50e677c, with the same circuits and benches, took 3322 s (the spec check 2764 s) and gave the same verdicts and the same five failing figures. At reltol=1e-4 and a 0.4 ns step a regulate run at 10 uA took about 20 minutes with eight runs sharing the cores, and a no-load run about 55 (`doc/notes/numerics-decisions.md`, `doc/notes/regulate-sequencer-cost.md`).
